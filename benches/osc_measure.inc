@@ -20,6 +20,7 @@ let valley = 10
 let peak = -10
 let dip_max = 0
 let bounce_max = 0
+let slope_err_max = 0
 let k = 1
 while k < 4
   let kn = k + 1
@@ -68,6 +69,19 @@ while k < 4
   if bounce > bounce_max
     let bounce_max = bounce
   end
+  let per_k = trb - tra
+  let te1 = tra + 0.04*per_k
+  let te2 = tra + 0.06*per_k
+  let tm1 = tra + 0.4*per_k
+  let tm2 = tra + 0.6*per_k
+  meas tran ve1 find v(ramp) at=$&te1
+  meas tran ve2 find v(ramp) at=$&te2
+  meas tran vm1 find v(ramp) at=$&tm1
+  meas tran vm2 find v(ramp) at=$&tm2
+  let slope_err = 100*abs(((ve2 - ve1)/(te2 - te1))/((vm2 - vm1)/(tm2 - tm1)) - 1)
+  if slope_err > slope_err_max
+    let slope_err_max = slope_err
+  end
   let k = k + 1
 end
 echo "freq_mhz = $&freq_mhz"
@@ -79,4 +93,5 @@ echo "ramp_valley_v = $&valley"
 echo "ramp_peak_v = $&peak"
 echo "ramp_dip_mv = $&dip_max"
 echo "vl_bounce_mv = $&bounce_max"
+echo "ramp_slope_err_pct = $&slope_err_max"
 .endc

@@ -40,35 +40,35 @@ XMD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd
 * --- String: res_high_po units w=1.41 l=13.25 (3.33 kohm at tt, 27 C). w = 1.41 um for end
 * contacts that match (sigma of R2 + R4); one unit for every resistor of the macro (R1 too).
 * R2: vh to vlt, 22 units
-XR2_1  vh   r2_1  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_2  r2_1 r2_2  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_3  r2_2 r2_3  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_4  r2_3 r2_4  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_5  r2_4 r2_5  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_6  r2_5 r2_6  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_7  r2_6 r2_7  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_8  r2_7 r2_8  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_9  r2_8 r2_9  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_14 r2_13 r2_14 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_15 r2_14 r2_15 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_19 r2_18 r2_19 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_20 r2_19 r2_20 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_21 r2_20 r2_21 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR2_22 r2_21 vlt   vss sky130_fd_pr__res_high_po w=1.41 l=13.25
+XR2_1  vh   r2_1  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_2  r2_1 r2_2  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_3  r2_2 r2_3  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_4  r2_3 r2_4  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_5  r2_4 r2_5  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_6  r2_5 r2_6  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_7  r2_6 r2_7  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_8  r2_7 r2_8  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_9  r2_8 r2_9  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_12 r2_11 r2_12 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_13 r2_12 r2_13 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_14 r2_13 r2_14 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_15 r2_14 r2_15 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_16 r2_15 r2_16 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_17 r2_16 r2_17 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_18 r2_17 r2_18 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_19 r2_18 r2_19 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_20 r2_19 r2_20 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_21 r2_20 r2_21 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_22 r2_21 vlt   vss sky130_fd_pr__res_high_po_1p41 l=13.25
 * R4: vlt to vl, 2 units: vlt - vl = 67 mV, the window that cmp_lo's offset must stay inside
-XR4_1  vlt  r4_1  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR4_2  r4_1 vl    vss sky130_fd_pr__res_high_po w=1.41 l=13.25
+XR4_1  vlt  r4_1  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR4_2  r4_1 vl    vss sky130_fd_pr__res_high_po_1p41 l=13.25
 * R3: vl to vss, 3 units: carries I_S + I_C = 20 uA, VL = 0.2 V
-XR3_1  vl   r3_1  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR3_2  r3_1 r3_2  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR3_3  r3_2 vss   vss sky130_fd_pr__res_high_po w=1.41 l=13.25
+XR3_1  vl   r3_1  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR3_2  r3_1 r3_2  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR3_3  r3_2 vss   vss sky130_fd_pr__res_high_po_1p41 l=13.25
 
 * --- Timing capacitor C, ramp to vl: 4 MIM units of 18.45 x 18.45 um (0.69 pF each, 2.8 pF at 2.0 fF/um2).
 * With the ramp node's own capacitance to vss (about 0.24 pF: drains, gates, wire, port load),
@@ -78,12 +78,15 @@ XC1 ramp vl sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
 XC2 ramp vl sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
 XC3 ramp vl sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
 XC4 ramp vl sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
-* --- Bypass C_vl, vl to vss: 4 units, 3.0 pF. The reset dumps the ramp node's capacitance and the
-* switch's gate charge into vl: a bounce of 51 to 69 mV (block bench cmp_lo, every corner and temperature) that decays with R3 C_vl =
-* 30 ns, at about 2 mV/ns at first, below the ramp's
-* slowest slope (2.3 mV/ns), so the ramp rises monotonically from the end of the reset.
-XCV1 vl vss sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
-XCV2 vl vss sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
-XCV3 vl vss sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
-XCV4 vl vss sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
+* --- Bypass C_vl, vl to vss: 6 units of 27.3 x 27.3 um, 9.1 pF. The reset dumps the ramp node's
+* capacitance to ground (about 0.24 pF) and the switch's channel charge into vl, and the ramp rides on vl
+* while vl recovers with R3 C_vl. The slope error early in the on-time goes as Cp T / (R3 C_vl^2) times
+* exp(-t / R3 C_vl): 3 pF gave 18.5% at 5% of the period (tt), 6 pF 5.4%, 9 pF 2.0%, 12 pF 1.4% with more
+* bow (design notes). R3 C_vl = 90 ns.
+XCV1 vl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCV2 vl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCV3 vl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCV4 vl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCV5 vl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCV6 vl vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 .ends dcl_core
