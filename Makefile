@@ -8,7 +8,12 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all osc test meas-test signoff mc300
+# layout: one Magic script a cell, run in its own folder under build/layout; the GDS lands in build/layout
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := $(basename $(notdir $(filter-out layout/lib.tcl layout/declivity.tcl,$(wildcard layout/*.tcl))))
+CELLS := $(LEAVES) $(if $(wildcard layout/declivity.tcl),declivity)
+
+.PHONY: all osc test meas-test signoff mc300 layout
 
 all: osc
 
@@ -25,7 +30,19 @@ signoff:
 	  $(SIGNOFF) run $$c || status=1; \
 	done; exit $$status
 
-test: meas-test signoff
+layout: $(CELLS:%=build/layout/%.gds)
+
+# Magic exits 0 after a script error, so the GDS is removed first and must be there afterwards
+build/layout/%.gds: layout/%.tcl layout/lib.tcl
+	@mkdir -p build/layout/$*
+	@rm -f $@ build/layout/$*/$*.gds
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null; \
+	  test -s $*.gds || { tail -20 magic.log; echo "layout: $* gave no GDS (build/layout/$*/magic.log)"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+build/layout/declivity.gds: $(LEAVES:%=build/layout/%.gds)
+
+test: meas-test layout signoff
 
 mc300:
 	$(SIGNOFF) sim signoff/declivity.toml osc_schematic --corner tt --samples 300

@@ -155,7 +155,7 @@ Xls    vdds 0 sns rns rps vls clks dcl_latch
 
 * ---------------- do the kit's poly resistors make noise? one string unit against an ideal resistor,
 * whose 4kTR also gives kT at the run's temperature
-XRc    rc 0 0 sky130_fd_pr__res_high_po w=1.41 l=13.25
+XRc    rc 0 0 sky130_fd_pr__res_high_po_1p41 l=13.25
 Irc    0 rc dc 1u ac 1
 Rid    ri 0 1k
 Iri    0 ri dc 0 ac 1

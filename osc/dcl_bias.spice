@@ -6,7 +6,7 @@
 .subckt dcl_bias vdd vss ibias nb pb
 * The pin reaches the diode through one string-unit resistor (3.3 kohm, 7 mV at 2 uA): it keeps
 * the pin's routing off nb and, with the copies' gate capacitance, filters noise on nb.
-XRIN ibias nb vss sky130_fd_pr__res_high_po w=1.41 l=13.25
+XRIN ibias nb vss sky130_fd_pr__res_high_po_1p41 l=13.25
 * NMOS reference diode: W/L 4/2 at 2 uA (1 uA/sq) keeps VGS near 0.65 to 0.70 V over corners,
 * L = 2 for matching and output resistance in the copies.
 XMN0 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58

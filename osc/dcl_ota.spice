@@ -10,29 +10,29 @@
 .subckt dcl_ota vdd vss vref rtop pb pg
 * --- vref / 3: three equal high-value res_high_po units (w 0.35, 200 kohm each). 600 kohm loads
 * the chip's 10 kohm reference by 1.6%; vref cancels in the period, it only sets VH and VL.
-XRD1 vref  vd1   vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRD2 vd1   vthrd vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRD3 vthrd vss   vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRD1 vref  vd1   vss sky130_fd_pr__res_high_po_0p35 l=200
+XRD2 vd1   vthrd vss sky130_fd_pr__res_high_po_0p35 l=200
+XRD3 vthrd vss   vss sky130_fd_pr__res_high_po_0p35 l=200
 * --- R1: 12 string units above the tap fb and 6 below (same unit as the string: VH and VL
 * are then resistor ratios, steady over process and temperature).
-XR1_1  rtop  r1_1  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_2  r1_1  r1_2  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_3  r1_2  r1_3  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_4  r1_3  r1_4  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_5  r1_4  r1_5  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_6  r1_5  r1_6  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_7  r1_6  r1_7  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_8  r1_7  r1_8  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_9  r1_8  r1_9  vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_10 r1_9  r1_10 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_11 r1_10 r1_11 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_12 r1_11 fb    vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_13 fb    r1_13 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_14 r1_13 r1_14 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_15 r1_14 r1_15 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_16 r1_15 r1_16 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_17 r1_16 r1_17 vss sky130_fd_pr__res_high_po w=1.41 l=13.25
-XR1_18 r1_17 vss   vss sky130_fd_pr__res_high_po w=1.41 l=13.25
+XR1_1  rtop  r1_1  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_2  r1_1  r1_2  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_3  r1_2  r1_3  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_4  r1_3  r1_4  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_5  r1_4  r1_5  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_6  r1_5  r1_6  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_7  r1_6  r1_7  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_8  r1_7  r1_8  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_9  r1_8  r1_9  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_10 r1_9  r1_10 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_11 r1_10 r1_11 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_12 r1_11 fb    vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_13 fb    r1_13 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_14 r1_13 r1_14 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_15 r1_14 r1_15 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_16 r1_15 r1_16 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_17 r1_16 r1_17 vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR1_18 r1_17 vss   vss sky130_fd_pr__res_high_po_1p41 l=13.25
 * --- Tail: 5 uA from pb (pfet W = 8 x 2.5 = 20, L = 2, the bias unit's density).
 XMT  tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * --- Input pair, 2.5 uA a side in 2 x W=20 L=2 (0.0625 uA/sq, weak inversion, VSG 1.19 V at

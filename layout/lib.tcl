@@ -1,0 +1,295 @@
+# Placing and wiring procedures shared by the cell scripts. Coordinates are in um; Magic's internal
+# grid is 5 nm (200 units per um). Devices come from the kit's generators (sky130A.tcl); each distinct
+# device is one generated cell, instanced as often as the circuit needs it.
+
+namespace eval dl {
+    variable defs        ;# generator and parameters -> generated cell
+    variable geom        ;# generated cell -> dict of its terminal shapes (local um)
+    variable place       ;# instance -> {dx dy}: local um to parent um
+    array set defs {}
+    array set geom {}
+    array set place {}
+}
+
+proc dl::i {v} { return [expr {round($v * 200.0)}] }
+
+# a coordinate on the 5 nm grid, so that a shape drawn symmetrically about it keeps its size
+proc dl::snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# PAINT
+
+proc dl::rect {layer x1 y1 x2 y2} {
+    set xa [dl::i [expr {min($x1, $x2)}]]; set xb [dl::i [expr {max($x1, $x2)}]]
+    set ya [dl::i [expr {min($y1, $y2)}]]; set yb [dl::i [expr {max($y1, $y2)}]]
+    box values ${xa}i ${ya}i ${xb}i ${yb}i
+    paint $layer
+}
+
+# a wire of width w through points x1 y1 x2 y2 ...; consecutive points share x or y
+proc dl::wire {layer w args} {
+    set h [expr {$w / 2.0}]
+    set args [lmap v $args {dl::snap $v}]
+    foreach {xa ya} [lrange $args 0 end-2] {xb yb} [lrange $args 2 end] {
+        if {$xb eq ""} break
+        if {$xa != $xb && $ya != $yb} { error "dl::wire: segment $xa,$ya to $xb,$yb is not Manhattan" }
+        dl::rect $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
+            [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
+    }
+}
+
+# one contact with its landing pads, centred on x y: mcon (li-m1), via1 (m1-m2), via2 (m2-m3),
+# via3 (m3-m4), pcon (poly-li)
+proc dl::via {kind x y} {
+    switch $kind {
+        pcon  { set cut polycont; set c 0.17; set lo {poly 0.33}; set hi {locali 0.33} }
+        mcon  { set cut viali; set c 0.17; set lo {locali 0.17}; set hi {metal1 0.29} }
+        via1  { set cut via1;  set c 0.26; set lo {metal1 0.32}; set hi {metal2 0.32} }
+        via2  { set cut via2;  set c 0.28; set lo {metal2 0.37}; set hi {metal3 0.37} }
+        via3  { set cut via3;  set c 0.32; set lo {metal3 0.38}; set hi {metal4 0.38} }
+        default { error "dl::via: no contact $kind" }
+    }
+    set x [dl::snap $x]; set y [dl::snap $y]
+    foreach {layer s} [concat $lo $hi] {
+        set h [expr {$s / 2.0}]
+        dl::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    set h [expr {$c / 2.0}]
+    dl::rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# a stack of contacts from one layer up to another: li m1 m2 m3 m4 (poly below li)
+proc dl::stack {from to x y} {
+    set order {poly li m1 m2 m3 m4}
+    set kinds {pcon mcon via1 via2 via3}
+    set a [lsearch $order $from]; set b [lsearch $order $to]
+    if {$a < 0 || $b < 0 || $a >= $b} { error "dl::stack: $from to $to" }
+    for {set k $a} {$k < $b} {incr k} { dl::via [lindex $kinds $k] $x $y }
+}
+
+# a port label on metal, over the rectangle given
+proc dl::pin {name layer x1 y1 x2 y2} {
+    dl::rect $layer $x1 $y1 $x2 $y2
+    box values [dl::i $x1]i [dl::i $y1]i [dl::i $x2]i [dl::i $y2]i
+    label $name c $layer
+    port make
+}
+
+# DEVICES
+
+# the shapes of a generated cell, read from its .mag: the metal1 islands (merged touching
+# rectangles), the metal3 and metal4 islands, and the tap ring on li
+proc dl::read_mag {def} {
+    set f [open $def.mag]; set text [read $f]; close $f
+    set layer ""
+    set shapes [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list [expr {$a / 200.0}] [expr {$b / 200.0}] \
+                [expr {$c / 200.0}] [expr {$d / 200.0}]]
+        }
+    }
+    return $shapes
+}
+
+proc dl::touch {r s} {
+    lassign $r a b c d; lassign $s e f g h
+    return [expr {$a <= $g && $e <= $c && $b <= $h && $f <= $d}]
+}
+
+# merge touching rectangles into islands; each island is returned as its bounding box
+proc dl::islands {rects} {
+    set groups {}
+    foreach r $rects {
+        set hit {}; set rest {}
+        foreach g $groups {
+            set t 0
+            foreach s $g { if {[dl::touch $r $s]} { set t 1; break } }
+            if {$t} { lappend hit $g } else { lappend rest $g }
+        }
+        set merged [list $r]
+        foreach g $hit { set merged [concat $merged $g] }
+        set groups [concat $rest [list $merged]]
+    }
+    set out {}
+    foreach g $groups {
+        lassign [lindex $g 0] x1 y1 x2 y2
+        foreach s $g {
+            lassign $s a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+        lappend out [list $x1 $y1 $x2 $y2]
+    }
+    return [lsort -real -index 0 $out]
+}
+
+# rectangles on the li plane: li itself and the contacts that carry it
+proc dl::on_li {shapes} {
+    set out {}
+    foreach l {locali psubdiffcont nsubdiffcont} {
+        if {[dict exists $shapes $l]} { set out [concat $out [dict get $shapes $l]] }
+    }
+    return $out
+}
+
+proc dl::bbox_of {shapes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {layer rects} $shapes {
+        if {$layer eq "checkpaint"} continue
+        foreach r $rects {
+            lassign $r a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# terminals of a generated cell, by its kind:
+#   mos  sd   metal1 source/drain strips, left to right (even and odd strips are the two terminals)
+#        gt, gb  metal1 gate contacts above and below the channel, one per finger, left to right
+#        ring    the tap ring's outer box on li {x1 y1 x2 y2}
+#   res  t    metal1 contact pads at the top of each resistor, left to right; b  the same at the bottom
+#   mim  top  metal4 over the top plate; bot  metal3 bottom plate; botm4  metal4 strip over the
+#        bottom plate's contact
+proc dl::terminals {def kind} {
+    set sh [dl::read_mag $def]
+    set g [dict create bbox [dl::bbox_of $sh]]
+    switch $kind {
+        mos {
+            set m1 [dl::islands [dict get $sh metal1]]
+            set chan {}
+            foreach l {nmos pmos} { if {[dict exists $sh $l]} { set chan [concat $chan [dict get $sh $l]] } }
+            set ytop -1e9; set ybot 1e9
+            foreach r $chan { set ytop [expr {max($ytop, [lindex $r 3])}]; set ybot [expr {min($ybot, [lindex $r 1])}] }
+            set sd {}; set gt {}; set gb {}
+            foreach r $m1 {
+                lassign $r x1 y1 x2 y2
+                if {$y1 >= $ytop} { lappend gt $r } elseif {$y2 <= $ybot} { lappend gb $r } else { lappend sd $r }
+            }
+            dict set g sd $sd; dict set g gt $gt; dict set g gb $gb
+            set li [dl::islands [dl::on_li $sh]]
+            # the ring is the li island that encloses the channel
+            foreach r $li {
+                lassign $r x1 y1 x2 y2
+                if {$y1 < $ybot && $y2 > $ytop} { dict set g ring $r }
+            }
+        }
+        res {
+            set m1 [dl::islands [dict get $sh metal1]]
+            set t {}; set b {}
+            foreach r $m1 { if {[lindex $r 1] > 0} { lappend t $r } else { lappend b $r } }
+            dict set g t $t; dict set g b $b
+            set li [dl::islands [dl::on_li $sh]]
+            dict set g ring [lindex [lsort -real -index 0 $li] 0]
+        }
+        mim {
+            set m4 [dl::islands [dict get $sh metal4]]
+            set m4 [lsort -real -index 0 $m4]
+            dict set g top [lindex $m4 0]
+            dict set g botm4 [lindex $m4 end]
+            dict set g bot [lindex [dl::islands [dict get $sh metal3]] 0]
+        }
+    }
+    return $g
+}
+
+# place a device: generate its cell the first time these parameters are seen, instance it
+# (name inst) and move it so that its bounding box's lower-left corner is at x y
+proc dl::dev {inst gen x y args} {
+    variable defs; variable geom; variable place
+    set kind [expr {[string match *fet* $gen] ? "mos" : ([string match *res* $gen] ? "res" : "mim")}]
+    set key [concat $gen $args]
+    set top [cellname list self]
+    if {![info exists defs($key)]} {
+        set before [cellname list children $top]
+        box 0 0 0 0
+        magic::gencell sky130::$gen $inst {*}$args
+        select clear
+        set def ""
+        foreach c [cellname list children $top] { if {[lsearch $before $c] < 0} { set def $c } }
+        if {$def eq ""} { error "dl::dev: no new cell for $inst ($gen $args)" }
+        # a name of this cell's own, so that the leaves' devices never collide in the top
+        set name ${top}_d[array size defs]
+        cellname rename $def $name
+        set def $name
+        writeall force $def
+        set defs($key) $def
+        set geom($def) [dl::terminals $def $kind]
+    } else {
+        set def $defs($key)
+        box 0 0 0 0
+        getcell $def
+        identify $inst
+        select clear
+    }
+    select cell $inst
+    move to [dl::i $x]i [dl::i $y]i
+    set bb [box values]
+    select clear
+    lassign [dict get $geom($def) bbox] lx ly
+    set place($inst) [list $def [expr {[lindex $bb 0] / 200.0 - $lx}] [expr {[lindex $bb 1] / 200.0 - $ly}]]
+    return $inst
+}
+
+# a terminal's box (or the list of boxes, for sd, gt, gb, t, b) in the parent's um
+proc dl::term {inst name {index ""}} {
+    variable geom; variable place
+    lassign $place($inst) def dx dy
+    set v [dict get $geom($def) $name]
+    set shift {{r dx dy} {
+        lassign $r a b c d
+        return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+    }}
+    if {$name in {bbox ring top bot botm4}} { return [apply $shift $v $dx $dy] }
+    set out {}
+    foreach r $v { lappend out [apply $shift $r $dx $dy] }
+    if {$index ne ""} { return [lindex $out $index] }
+    return $out
+}
+
+proc dl::cx {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] }
+proc dl::cy {r} { return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}] }
+proc dl::width {r} { return [expr {[lindex $r 2] - [lindex $r 0]}] }
+proc dl::height {r} { return [expr {[lindex $r 3] - [lindex $r 1]}] }
+
+# tie a device's tap ring to metal1 along one side (left right top bottom): mcon over the ring's li
+# and metal1 over that; returns the metal1 box
+proc dl::tap {inst side} {
+    lassign [dl::term $inst ring] x1 y1 x2 y2
+    # the ring is 0.17 um wide; its outer edge is the island's bounding box
+    set w 0.17
+    switch $side {
+        left   { set r [list $x1 [expr {$y1 + 0.6}] [expr {$x1 + $w}] [expr {$y2 - 0.6}]] }
+        right  { set r [list [expr {$x2 - $w}] [expr {$y1 + 0.6}] $x2 [expr {$y2 - 0.6}]] }
+        bottom { set r [list [expr {$x1 + 0.6}] $y1 [expr {$x2 - 0.6}] [expr {$y1 + $w}]] }
+        top    { set r [list [expr {$x1 + 0.6}] [expr {$y2 - $w}] [expr {$x2 - 0.6}] $y2] }
+    }
+    lassign $r a b c d
+    dl::rect viali $a $b $c $d
+    set m [list [expr {$a - 0.06}] [expr {$b - 0.06}] [expr {$c + 0.06}] [expr {$d + 0.06}]]
+    dl::rect metal1 {*}$m
+    return $m
+}
+
+# join a device's gate contacts (gt or gb) by a metal1 bar of their own height
+proc dl::strap {inst which} {
+    set bars [dl::term $inst $which]
+    lassign [lindex $bars 0] x1 y1
+    lassign [lindex $bars end] - - x2 y2
+    dl::rect metal1 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# WRITE
+
+# save the cell and write its GDS into the current folder
+proc dl::finish {cell} {
+    select top cell
+    units microns
+    puts "$cell bbox (um): [box values]"
+    units internal
+    writeall force
+    gds write $cell.gds
+}
