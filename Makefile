@@ -1,9 +1,11 @@
 # declivity-clock: build and test.
 #   make        run the macro (bench osc) at the typical corner and print its figures
 #   make test   the project's own tests, then `signoff run` on every configuration in signoff/
-#   make mc300  (outside CI) osc_schematic on 300 mismatch samples at tt and at ss (-40 C), for the
-#               reset window (R4): every sample must run whole periods
-# The circuit is hand-written SPICE (osc/); nothing is generated before simulation yet.
+#   make layout       GDS of every drawn cell into build/layout (never committed)
+#   make crossings    (outside CI) each block's bench and osc at the four crossings, on the schematic
+#   make startup-mc   (outside CI) the start-up cases on 20 mismatch samples at ss
+#   make mc300        (outside CI) osc_schematic on 300 mismatch samples at tt and at ss (-40 C), for the
+#                     reset window (R4): every sample must run whole periods
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +15,7 @@ MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LEAVES := $(basename $(notdir $(filter-out layout/lib.tcl layout/declivity.tcl,$(wildcard layout/*.tcl))))
 CELLS := $(LEAVES) $(if $(wildcard layout/declivity.tcl),declivity)
 
-.PHONY: all osc test meas-test signoff mc300 layout
+.PHONY: all osc test meas-test signoff mc300 layout crossings startup-mc
 
 all: osc
 
@@ -32,10 +34,11 @@ signoff:
 
 layout: $(CELLS:%=build/layout/%.gds)
 
-# Magic exits 0 after a script error, so the GDS is removed first and must be there afterwards
+# Magic loads a .mag left in its folder, so every cell starts in an empty one; Magic exits 0 after
+# a script error, so the GDS must be there afterwards
 build/layout/%.gds: layout/%.tcl layout/lib.tcl
+	@rm -rf $@ build/layout/$*
 	@mkdir -p build/layout/$*
-	@rm -f $@ build/layout/$*/$*.gds
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null; \
 	  test -s $*.gds || { tail -20 magic.log; echo "layout: $* gave no GDS (build/layout/$*/magic.log)"; exit 1; }
 	cp build/layout/$*/$*.gds $@
@@ -43,6 +46,28 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl
 build/layout/declivity.gds: $(LEAVES:%=build/layout/%.gds)
 
 test: meas-test layout signoff
+
+# the crossings, each at its own temperature: slow and cold; fast and hot at low supply; slow
+# transistors against low passives; fast transistors against high passives, cold
+CROSSINGS := ss:-40 ff_lowvdd:125 ss_lowrc:-40 ff_highrc:-40
+# rows that the specification sets at tt alone, which a crossing does not judge
+TT_ROWS := ^row \(freq_typ\|freq_typ_schematic\|supply_current\|ramp_dip_schematic\),
+crossings:
+	@mkdir -p build/crossings
+	@status=0; for c in $(CROSSINGS); do \
+	  corner=$${c%%:*}; temp=$${c##*:}; \
+	  echo "== crossing $$corner, $$temp C"; \
+	  $(SIGNOFF) sim benches/sweeps.toml cmp_hi cmp_lo latch ota_loop headroom osc --corner $$corner \
+	    --at temp=$$temp --schematic --samples 0 -j 2 --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1; \
+	  tail -1 build/crossings/$$corner.log | grep -q '^Not a sign-off' \
+	    || { echo "crossing $$corner did not run whole"; status=1; }; \
+	  grep '^row' build/crossings/$$corner.log | grep -v "$(TT_ROWS)"; \
+	  grep '^row' build/crossings/$$corner.log | grep -v "$(TT_ROWS)" | grep -q missed && status=1; \
+	done; exit $$status
+
+startup-mc:
+	$(SIGNOFF) sim benches/sweeps.toml startup --corner ss --samples 20 -j 2 --out build/startup-mc
 
 mc300:
 	$(SIGNOFF) sim signoff/declivity.toml osc_schematic --corner tt --samples 300

@@ -1,4 +1,4 @@
-headroom: least VDS - VDsat of each analog block of declivity, at the operating points where each is tightest
+headroom: least VDS - VDsat of each analog block of declivity's schematic, at the operating points where each is tightest
 * The oscillator has no DC state, so the bench holds the ramp and takes one .op per point. For each
 * block it prints the least VDS - VDsat (volts; ngspice gives both type-normalised, so the same
 * expression holds for pfet: VSD - |VDsat|; a reversed device comes out negative) over the devices
@@ -55,8 +55,7 @@ headroom: least VDS - VDsat of each analog block of declivity, at the operating 
 * plot it reads carries that number, and that the current held at the ramp equals the capacitor leg's
 * (Kirchhoff at the ramp), and quits with status 1 if not.
 .include benches/fixture.spice
-.include osc/declivity.spice
-Xdut vdd 0 vref ibias ramp clk declivity
+Xdut vdd 0 vref ibias ramp clk declivity_schematic
 Vhold hold xdut.vl dc 0.8
 Rhold hold ramp 10
 Vrn xdut.r_n 0 dc 0

@@ -15,8 +15,8 @@ osc_schematic: the schematic of the macro (declivity_schematic) in its fixture, 
 *                  (before the switch closes: clk falls within about 1 ns after it)
 .include benches/fixture.spice
 Xdut vdd 0 vref ibias ramp clk declivity_schematic
-.ic v(ramp)=0.2 v(xdut.x0.xlatch.q)=0
-Bvl vl_probe 0 V=v(xdut.x0.vl)
+.ic v(ramp)=0.2 v(xdut.xlatch.q)=0
+Bvl vl_probe 0 V=v(xdut.vl)
 .csparam vhalf={vdd/2}
 .include benches/osc_measure.inc
 .end

@@ -151,8 +151,9 @@ proc dl::bbox_of {shapes} {
 #        gt, gb  metal1 gate contacts above and below the channel, one per finger, left to right
 #        ring    the tap ring's outer box on li {x1 y1 x2 y2}
 #   res  t    metal1 contact pads at the top of each resistor, left to right; b  the same at the bottom
-#   mim  top  metal4 over the top plate; bot  metal3 bottom plate; botm4  metal4 strip over the
-#        bottom plate's contact
+#   mim  top    metal4 over the top plates, one island a column, left to right
+#        botm4  metal4 strips over the bottom plates' contacts, one a column
+#        bot    metal3 bottom plates, one a unit
 proc dl::terminals {def kind} {
     set sh [dl::read_mag $def]
     set g [dict create bbox [dl::bbox_of $sh]]
@@ -185,11 +186,15 @@ proc dl::terminals {def kind} {
             dict set g ring [lindex [lsort -real -index 0 $li] 0]
         }
         mim {
-            set m4 [dl::islands [dict get $sh metal4]]
-            set m4 [lsort -real -index 0 $m4]
-            dict set g top [lindex $m4 0]
-            dict set g botm4 [lindex $m4 end]
-            dict set g bot [lindex [dl::islands [dict get $sh metal3]] 0]
+            # an array (nx, ny) joins each column's top plates and each column's bottom contacts;
+            # a top column is a wide metal4 island, a bottom contact strip a narrow one
+            set top {}; set botm4 {}
+            foreach r [dl::islands [dict get $sh metal4]] {
+                if {[dl::width $r] > 2.0} { lappend top $r } else { lappend botm4 $r }
+            }
+            dict set g top $top
+            dict set g botm4 $botm4
+            dict set g bot [dl::islands [dict get $sh metal3]]
         }
     }
     return $g
@@ -210,10 +215,7 @@ proc dl::dev {inst gen x y args} {
         set def ""
         foreach c [cellname list children $top] { if {[lsearch $before $c] < 0} { set def $c } }
         if {$def eq ""} { error "dl::dev: no new cell for $inst ($gen $args)" }
-        # a name of this cell's own, so that the leaves' devices never collide in the top
-        set name ${top}_d[array size defs]
-        cellname rename $def $name
-        set def $name
+        # the generator names a cell by its parameters, so equal devices of two leaves share one cell
         writeall force $def
         set defs($key) $def
         set geom($def) [dl::terminals $def $kind]
@@ -233,7 +235,8 @@ proc dl::dev {inst gen x y args} {
     return $inst
 }
 
-# a terminal's box (or the list of boxes, for sd, gt, gb, t, b) in the parent's um
+# a terminal's box (bbox, ring) or list of boxes (the others), or one of them by index, in the
+# parent's um
 proc dl::term {inst name {index ""}} {
     variable geom; variable place
     lassign $place($inst) def dx dy
@@ -242,7 +245,7 @@ proc dl::term {inst name {index ""}} {
         lassign $r a b c d
         return [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
     }}
-    if {$name in {bbox ring top bot botm4}} { return [apply $shift $v $dx $dy] }
+    if {$name in {bbox ring}} { return [apply $shift $v $dx $dy] }
     set out {}
     foreach r $v { lappend out [apply $shift $r $dx $dy] }
     if {$index ne ""} { return [lindex $out $index] }
@@ -280,6 +283,76 @@ proc dl::strap {inst which} {
     lassign [lindex $bars end] - - x2 y2
     dl::rect metal1 $x1 $y1 $x2 $y2
     return [list $x1 $y1 $x2 $y2]
+}
+
+# LEAF CELLS IN THE TOP
+
+# a leaf's bounding box and its port labels, read from its .mag (found on Magic's search path)
+proc dl::read_leaf {cell} {
+    set file ""
+    foreach dir [concat . [path search]] {
+        if {[file exists [file join $dir $cell.mag]]} { set file [file join $dir $cell.mag]; break }
+    }
+    if {$file eq ""} { error "dl::read_leaf: no $cell.mag on the search path" }
+    set f [open $file]; set text [read $f]; close $f
+    set scale 0.01
+    if {[regexp {magscale 1 2} $text]} { set scale 0.005 }
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    set ports [dict create]
+    set layer ""; set trans {1 0 0 0 1 0}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^transform (.*)} $line -> trans]} continue
+        set r {}
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d] && $layer ne "checkpaint"} {
+            set r [list $a $b $c $d]
+        }
+        if {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lassign $trans ta tb tc td te tf
+            set xs [list [expr {$ta * $a + $tb * $b + $tc}] [expr {$ta * $c + $tb * $d + $tc}]]
+            set ys [list [expr {$td * $a + $te * $b + $tf}] [expr {$td * $c + $te * $d + $tf}]]
+            set r [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> l a b c d name]} {
+            dict lappend ports $name [list $l [expr {$a * $scale}] [expr {$b * $scale}] \
+                [expr {$c * $scale}] [expr {$d * $scale}]]
+        }
+        if {$r ne {}} {
+            lassign $r a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+    }
+    set bbox [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+    return [dict create bbox $bbox ports $ports]
+}
+
+# place a leaf (instance inst) with its bounding box's lower-left corner at x y
+proc dl::leaf {inst cell x y} {
+    variable geom; variable place
+    if {![info exists geom($cell)]} { set geom($cell) [dl::read_leaf $cell] }
+    box values [dl::i $x]i [dl::i $y]i [dl::i $x]i [dl::i $y]i
+    getcell $cell
+    identify $inst
+    select clear
+    lassign [dict get $geom($cell) bbox] lx ly
+    set place($inst) [list $cell [expr {$x - $lx}] [expr {$y - $ly}]]
+    return $inst
+}
+
+# a leaf's port in the parent: {layer x1 y1 x2 y2}; a port labelled on several layers is picked by
+# its layer
+proc dl::pinbox {inst name {layer ""}} {
+    variable geom; variable place
+    lassign $place($inst) cell dx dy
+    foreach p [dict get $geom($cell) ports $name] {
+        lassign $p l a b c d
+        if {$layer eq "" || $layer eq $l} {
+            return [list $l [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+        }
+    }
+    error "dl::pinbox: $inst has no port $name on $layer"
 }
 
 # WRITE

@@ -12,7 +12,8 @@
 * Ports: vdd vss pg (mirror gate, from the OTA) rtop (reference drain, to R1) ramp vh vlt vl
 .subckt dcl_core vdd vss pg rtop ramp vh vlt vl
 
-* --- Mirror bank: 12 units pfet W=5 L=4 (4 per leg) and 2 dummies, one common-centroid row.
+* --- Mirror bank: 12 units pfet W=5 L=4 (4 per leg) and 4 dummies in one common-centroid row of
+* fingers D D A A B B C C C C B B A A D D (each pair shares its drain strip).
 * W/L 5/4 at 2.5 uA per unit = 2 uA/sq: VSG 1.34 V at -40 C (pg 0.28 V above vss at 1.62 V, room for
 * the OTA's NMOS sink) and 1.12 V at ff 125 C (pg 0.86 V at 1.98 V, low enough for the OTA's PMOS pair
 * at 0.2 V to stay saturated). VSD - VDsat at the ramp's top (1.02 V) at 1.62 V, -40 C: about 0.35 V.
@@ -33,9 +34,11 @@ XMC1 vh pg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=1
 XMC2 vh pg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMC3 vh pg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMC4 vh pg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
-* dummies at both ends of the row, off (gate at vdd)
+* dummies, two at each end of the row, off (gate at vdd)
 XMD1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 XMD2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMD3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMD4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * --- String: res_high_po units w=1.41 l=13.25 (3.33 kohm at tt, 27 C). w = 1.41 um for end
 * contacts that match (sigma of R2 + R4); one unit for every resistor of the macro (R1 too).

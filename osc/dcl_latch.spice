@@ -52,8 +52,10 @@ XMb2n nc r_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=
 * --- switch driver: q -> g1 -> gsw, taper about 3 per stage (6 fF -> 13 fF -> 40 fF switch gate)
 XMd1p g1 q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58      $ g1 rise = switch-off edge
 XMd1n g1 q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ g1 fall = switch-on edge: a little stronger
-XMd2p gsw g1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ switch on: 40 fF to 90% in ~0.1 ns at ss, 1.62 V, -40 C
-XMd2n gsw g1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 as=0.87 ad=0.435 ps=7.16 pd=3.58  $ switch off: gate below Vt in ~60 ps
+XMd2pa gsw g1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58   $ switch on: 40 fF to 90% in ~0.1 ns at ss, 1.62 V, -40 C
+XMd2pb gsw g1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58   $ second half: at L 0.15 two fingers would trap the shared drain between gate contacts
+XMd2na gsw g1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ switch off: gate below Vt in ~60 ps
+XMd2nb gsw g1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ second half
 
 * --- reset switch: ramp to vl. R_on 54 ohm at ss, 1.62 V, -40 C with its source at 0.45 V (vl + bounce):
 *     R_on x 3.1 pF = 0.17 ns (limit 80 ohm / 0.25 ns). Off drain load on ramp ~18 fF (junction 11 + overlap 7).

@@ -1,7 +1,4 @@
-* declivity: the top of the macro. The six blocks, and estimated wire loads (plain capacitors) on
-* the nets between blocks, for a macro of about 150 x 120 um routed on metal 1 and 2 (about
-* 0.1 fF/um; each load is its net's estimated length in um / 10, rounded up). A block loses
-* these once it is drawn and extracted.
+* declivity: the top of the macro, the six blocks wired as drawn
 *
 *   vref ---> dcl_ota --pg--> dcl_core --ramp,vh,vlt,vl--> dcl_cmp_hi --s_n--> dcl_latch --> clk
 *   ibias --> dcl_bias --nb,pb-->          ^      rtop      dcl_cmp_lo --r_n-->   |
@@ -13,15 +10,4 @@ Xcore  vdd vss pg rtop ramp vh vlt vl dcl_core
 Xhi    vdd vss ramp vh nb s_n         dcl_cmp_hi
 Xlo    vdd vss ramp vlt pb r_n        dcl_cmp_lo
 Xlatch vdd vss s_n r_n ramp vl clk    dcl_latch
-* estimated wire loads, to vss
-Cw_ramp ramp vss 12f
-Cw_vl   vl   vss 10f
-Cw_vh   vh   vss 6f
-Cw_vlt  vlt  vss 6f
-Cw_sn   s_n  vss 5f
-Cw_rn   r_n  vss 5f
-Cw_pg   pg   vss 5f
-Cw_rtop rtop vss 5f
-Cw_nb   nb   vss 8f
-Cw_pb   pb   vss 8f
 .ends declivity

@@ -2,8 +2,8 @@
 # drift). Each case in tests/cases/meas_cases.tcl describes clk, ramp, vl and the supply current of a
 # stand-in for the macro, cycle by cycle (per supply or per temperature where the bench sweeps one).
 # This script writes the stand-in as a subcircuit named declivity built of PWL and B sources, runs the
-# real bench deck on it in ngspice (the deck's .include of osc/declivity.spice and of the fixture are
-# pointed at the stand-in and at tests/cases/fixture_stub.spice, and {vdd} is given as a .param), and
+# real bench deck on it in ngspice (the stand-in is included, the deck's fixture is pointed at
+# tests/cases/fixture_stub.spice, and {vdd} is given as a .param), and
 # compares each figure with the answer this script computes from the same description.
 #
 # A case with expect = fail is a garbled input: the deck must report a failed measure (or leave the
@@ -46,6 +46,17 @@ proc cyc {c key} {
 proc ramp_at {c p} {
     set lo [cyc $c vlo]; set hi [cyc $c vhi]; set b [cyc $c bow]
     return [expr {$lo + ($hi - $lo) * ($p + $b * $p * (1.0 - $p))}]
+}
+
+# the ramp's value tau ns after clk's rise, as the PWL of waves draws it (400 straight steps)
+proc ramp_after {c tau} {
+    set th [expr {[dict get $c t_ns] - [dict get $c low_ns]}]
+    set off [expr {[cyc $c dip_mv] > 0 ? 4.0 : 0.0}]
+    set p [expr {($tau - $off) / ($th - $off)}]
+    set k [expr {int(floor($p * 400))}]
+    set pa [expr {$k / 400.0}]; set pb [expr {($k + 1) / 400.0}]
+    set va [ramp_at $c $pa]; set vb [ramp_at $c $pb]
+    return [expr {$va + ($vb - $va) * ($p - $pa) / ($pb - $pa)}]
 }
 
 # PWL point lists (time in s) for clk, ramp and vl, from a list of cycles at supply vdd
@@ -162,6 +173,7 @@ proc osc_answers {cycles idd_ua vdd} {
     foreach c $cycles { lappend edges $t; set t [expr {$t + [dict get $c t_ns]}] }
     set ans [dict create]
     dict set ans freq_mhz [expr {3.0e3 / ([lindex $edges 3] - [lindex $edges 0])}]
+    set slerr 0.0
     set duty 100.0; set low 0.0; set nl 0.0; set vmin 10.0; set vmax -10.0; set dip 0.0; set bnc 0.0
     foreach c [lrange $cycles 0 2] {
         set per [dict get $c t_ns]; set lw [dict get $c low_ns]
@@ -185,6 +197,10 @@ proc osc_answers {cycles idd_ua vdd} {
             set dev [expr {max($dev, abs([ramp_at $c $pp] - $line))}]
         }
         set nl [expr {max($nl, 100.0 * $dev / $a)}]
+        # slope over 4 to 6% of the period against 40 to 60%, times from clk's rise
+        set se [expr {([ramp_after $c [expr {0.06 * $per}]] - [ramp_after $c [expr {0.04 * $per}]]) / (0.02 * $per)}]
+        set sm [expr {([ramp_after $c [expr {0.6 * $per}]] - [ramp_after $c [expr {0.4 * $per}]]) / (0.2 * $per)}]
+        set slerr [expr {max($slerr, 100.0 * abs($se / $sm - 1.0))}]
         set vmin [expr {min($vmin, $lo - [cyc $c dip_mv] * 1e-3)}]
         set vmax [expr {max($vmax, $hi)}]
         set dip [expr {max($dip, [cyc $c dip_mv])}]
@@ -197,6 +213,7 @@ proc osc_answers {cycles idd_ua vdd} {
     dict set ans ramp_peak_v $vmax
     dict set ans ramp_dip_mv $dip
     dict set ans vl_bounce_mv $bnc
+    dict set ans ramp_slope_err_pct $slerr
     if {$idd_ua > 0} { dict set ans idd_ua [expr {$idd_ua * $vdd / ($vdd + $idd_ua * 1e-6)}] }
     return $ans
 }
@@ -245,18 +262,24 @@ proc run_case {name case} {
     standin [file join $dir standin.spice] $sel $sets $idd $vdd
     # the bench deck, with its includes pointed at the stand-in, the stub fixture and the project
     set f [open [file join $root benches $bench.sp]]; set deck [read $f]; close $f
+    # the deck takes the macro from signoff's netlist once it is drawn, or includes its schematic
+    # before: either way the stand-in is included after the title line and the schematic dropped
     set out {}
     set first 1
     foreach line [split $deck \n] {
         if {[regexp {^\.include\s+(\S+)} $line -> inc]} {
             switch $inc {
-                osc/declivity.spice { set line ".include [file normalize [file join $dir standin.spice]]" }
+                osc/declivity.spice { continue }
                 benches/fixture.spice { set line ".include [file join $root tests cases fixture_stub.spice]" }
                 default { set line ".include [file join $root $inc]" }
             }
         }
         lappend out $line
-        if {$first} { lappend out ".param vdd=$vdd"; set first 0 }
+        if {$first} {
+            lappend out ".param vdd=$vdd"
+            lappend out ".include [file normalize [file join $dir standin.spice]]"
+            set first 0
+        }
     }
     set f [open [file join $dir deck.sp] w]; puts $f [join $out \n]; close $f
     set rc [catch {exec ngspice -b [file join $dir deck.sp] 2>@1} log]
@@ -305,7 +328,7 @@ proc run_case {name case} {
             ramp_valley_v 0.001 ramp_peak_v 0.001 ramp_dip_mv 0.05 vl_bounce_mv 0.05 f_1v62_mhz 0
             f_1v98_mhz 0 clk_low_1v62_ns 0.05 clk_low_1v98_ns 0.05 fchange_pct 0.01 f_m40_mhz 0
             f_27_mhz 0 f_125_mhz 0 drift_pct 0.01 q_after_rn_1v62_ns 0.02 q_after_rn_1v98_ns 0.02
-            sn_at_rn_1v62_v 0.01 sn_at_rn_1v98_v 0.01} $k]
+            sn_at_rn_1v62_v 0.01 sn_at_rn_1v98_v 0.01 ramp_slope_err_pct 0.05} $k]
         set tol [expr {max(0.01 * abs($want), $floor)}]
         if {abs($got - $want) > $tol} {
             set ok 0; lappend msg [format "%s = %g, answer %g" $k $got $want]

@@ -1,4 +1,5 @@
 dcl_cmp_hi block bench: the ramp through vh as the oscillator makes it; delay, recovery, offset, current, headroom
+* It reads device probes (@m...), which an extraction renumbers: run it with --schematic (make crossings does).
 * The comparator sits among the macro's own blocks, so its input is what the oscillator gives it:
 * - dcl_bias (nb), dcl_ota and dcl_core: the real ramp (I_C into C, at the corner's slope, 2.3 to
 *   4.5 mV/ns), the real vh (the string tap, with its own impedance, riding on vl's bounce) and vl.

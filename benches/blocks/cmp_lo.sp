@@ -1,4 +1,5 @@
 dcl_cmp_lo block bench: the reset's dump and the ramp's rise through vlt as the oscillator makes them; delays, offset, current, headroom
+* It reads device probes (@m...), which an extraction renumbers: run it with --schematic (make crossings does).
 * The comparator sits among the macro's own blocks, so its input is what the oscillator gives it:
 * - dcl_bias (pb), dcl_ota and dcl_core: the real ramp (I_C into C at the corner's slope, 2.3 to
 *   4.5 mV/ns), the real vlt (the string tap, riding on vl), the real vl (R3 with C_vl, and the

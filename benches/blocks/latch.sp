@@ -1,4 +1,5 @@
 * dcl_latch bench: set, hold, both low (reset must win), reset, hold; then a normal set/reset cycle
+* It reads device probes (@m...), which an extraction renumbers: run it with --schematic (make crossings does).
 * Sequence (ns, s_n and r_n at the pins after 1 kohm, 100 ps source edges):
 *   0-2 reset preface (defined start), 2-5 hold
 *   5   s_n falls: SET 1 (switch discharges the 3.1 pF from 0.8 V)     10  s_n rises: hold

@@ -36,6 +36,10 @@ lappend meas_cases osc_worst_first [dict create bench osc expect pass \
         {t_ns 250 low_ns 5 bow 0.01 dip_mv 0.5 bounce_mv 20} \
         {t_ns 250 low_ns 5} {t_ns 250 low_ns 5} {t_ns 250 low_ns 5} {t_ns 250 low_ns 5}]]]
 
+# osc: a ramp whose slope starts 18% low (bow -0.2), as vl's recovery made it with a small C_vl
+lappend meas_cases osc_slow_start [dict create bench osc expect pass \
+    sets [list none [cycles 7 t_ns 250 low_ns 6 bow -0.2]]]
+
 # osc garbled: only three rising edges in the run (no fourth to end the third period)
 lappend meas_cases osc_three_edges [dict create bench osc expect fail figure freq_mhz \
     sets [list none [cycles 3 t_ns 250 low_ns 6]]]

@@ -88,3 +88,17 @@ BENCH --corner C` unless a note says otherwise.
   slower than the ramp's slowest slope, so the ramp still rises from clk's
   edge (ramp_dip at most 0.62 mV then; at most 0.0041 mV in the CI run of 503ec29) and nonlinearity stays under 1%. The 6 ns budget is not kept; its
   aim is judged by the rows ramp_dip and ramp_nonlinearity.
+
+## 8. The ramp's slope early in the on-time (review R9)
+- Seen: osc at tt printed ramp_slope_err_pct = 18.5: the ramp's slope over 4 to 6% of the period was
+  18.5% under its slope over 40 to 60% (schematic, with C_vl = 3.0 pF, `signoff sim ... osc --corner tt`).
+- Cause: the reset dumps the ramp node's capacitance to ground into vl, which then recovers through R3
+  with R3 C_vl = 30 ns, about a tenth of the period; the ramp rides on vl and loses its fall. The error
+  goes as Cp T / (R3 C_vl^2) exp(-t / R3 C_vl), largest when R3 C_vl is near a tenth of T.
+- Attempt 1, C_vl larger (osc at tt, schematic, same run each): 6.0 pF gave 5.4%, 9.0 pF 2.0%, 12.0 pF
+  1.4% (with more bow over the whole ramp: nonlinearity 0.30% against 0.16% at 9 pF). A lower R3
+  would need more current for the same VL, and a clamp on vl more circuitry.
+- Fix: C_vl = 9.1 pF (six MIM units of 27.3 x 27.3 um), R3 C_vl = 90 ns. osc at every corner and both
+  temperature ends then gave at most 2.59% (ff, -40 C), vl's bounce 18 to 25 mV, nonlinearity at most
+  0.20%, the valley 0.187 to 0.191 V, frequency at tt 3.930 MHz (schematic, `signoff sim ... osc`
+  at tt, ss, ff and ss_lowrc). The project row ramp_slope (at most 5%) holds it.
