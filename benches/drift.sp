@@ -7,7 +7,6 @@ drift: frequency of the macro at -40, 27 and 125 C, at typical process and suppl
 *   drift_pct = 100 * (f_max - f_min) / f_27, over the three temperatures: the whole spread, whichever
 *               end is high
 .include benches/fixture.spice
-.include osc/declivity.spice
 Xdut vdd 0 vref ibias ramp clk declivity
 .ic v(ramp)=0.2 v(xdut.xlatch.q)=0
 .csparam vhalf={vdd/2}

@@ -14,7 +14,6 @@ osc: the macro in its fixture, run to steady state, three whole periods measured
 *   vl_bounce_mv   the peak of vl during the reset above its value 5 ns before clk's falling edge
 *                  (before the switch closes: clk falls within about 1 ns after it)
 .include benches/fixture.spice
-.include osc/declivity.spice
 Xdut vdd 0 vref ibias ramp clk declivity
 .ic v(ramp)=0.2 v(xdut.xlatch.q)=0
 Bvl vl_probe 0 V=v(xdut.vl)

@@ -1,7 +1,14 @@
-osc_leaves: the top's schematic over the leaves as configured (a drawn leaf runs extracted), three whole periods measured
-* The drawn cells' own configurations use this deck: it includes the top's schematic, so that the
-* leaf that the configuration lists with its layout runs extracted inside the macro. Figures as in osc.
+osc_leaves: the top's schematic over the six leaves, the configured one extracted, three whole periods measured
+* Each drawn leaf's own configuration uses this deck and lists that leaf alone: signoff drops the
+* deck's copy of the listed leaf and puts in its extraction, and the other leaves stay on their
+* schematics as included here. Figures as in osc.
 .include benches/fixture.spice
+.include osc/dcl_bias.spice
+.include osc/dcl_ota.spice
+.include osc/dcl_core.spice
+.include osc/dcl_cmp_hi.spice
+.include osc/dcl_cmp_lo.spice
+.include osc/dcl_latch.spice
 .include osc/declivity.spice
 Xdut vdd 0 vref ibias ramp clk declivity
 .ic v(ramp)=0.2 v(xdut.xlatch.q)=0

@@ -29,7 +29,6 @@ startup: the macro in its fixture started from every initial ramp voltage and la
 * at the timeout (end_ramp_v_, end_clk_v_, end_q_v_, end_vh_v_, end_vlt_v_).
 * Expected failed measures (listed in may_fail): ta, tb, tc (edges a stuck case does not make).
 .include benches/fixture.spice
-.include osc/declivity.spice
 Xdut vdd 0 vref ibias ramp clk declivity
 .param ic_ramp=0 ic_q=0
 .ic v(ramp)={ic_ramp} v(xdut.xlatch.q)={ic_q}

@@ -16,7 +16,6 @@ supply: frequency change of the macro from 1.62 V to 1.98 V, at the corner's pro
 *                   0 means cmp_hi had not yet released when the reset ended, the both-low case that the
 *                   reset-dominant latch must win (q falls all the same)
 .include benches/fixture.spice
-.include osc/declivity.spice
 Xdut vdd 0 vref ibias ramp clk declivity
 .ic v(ramp)=0.2 v(xdut.xlatch.q)=0
 .csparam vcorner={vdd}

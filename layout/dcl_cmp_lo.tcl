@@ -74,16 +74,17 @@ foreach k {0 1 2 3 4 5 6 7 8 9} {
         dl::dev u$k sky130_fd_pr__pfet_01v8 [expr {$xpair + $k * $pitch}] $yp w 10 l 0.25 topc 1 botc 0
     }
 }
-# Tail MT1-4 and source MS1-4: four fingers of 8/2 each on pb, gates on top
-dl::dev mt sky130_fd_pr__pfet_01v8 20.3 $yp w 8 l 2 nf 4 topc 1 botc 0
-dl::dev ms sky130_fd_pr__pfet_01v8 32.7 $yp w 8 l 2 nf 4 topc 1 botc 0
+# Source MS1-4 next to the pair and tail MT1-4 beyond it: four fingers of 8/2 each on pb, gates on
+# top. o2 is the slow node (the 8 uA source charges it), so MS sits over MN5/6 and the first inverter.
+dl::dev ms sky130_fd_pr__pfet_01v8 20.3 $yp w 8 l 2 nf 4 topc 1 botc 0
+dl::dev mt sky130_fd_pr__pfet_01v8 32.7 $yp w 8 l 2 nf 4 topc 1 botc 0
 # Loads in one diffusion, fingers of 0.75/1: dummy A A B B B B A A dummy (A = MN1 on d1, B = MN2 on
-# o1); the odd strips are vss. MN5 and MN6 as eight more such fingers under MS, placed so that its
+# o1); the odd strips are vss. MN5 and MN6 as eight more such fingers under MS, placed so that MS's
 # o2 strips fall onto theirs or clear of them.
 dl::dev ld sky130_fd_pr__nfet_01v8 1.4 $yn w 0.75 l 1 nf 10 topc 0
-dl::dev mn sky130_fd_pr__nfet_01v8 33.7 $yn w 0.75 l 1 nf 8 topc 0
+dl::dev mn sky130_fd_pr__nfet_01v8 18.72 $yn w 0.75 l 1 nf 8 topc 0
 # Inverters in a row under MT, alternately mirrored so that like devices face each other
-set x 17.6
+set x 31.0
 foreach {d gen w} {n1 nfet 1 p1 pfet 0.42 p2 pfet 1 n2 nfet 0.5 n3 nfet 1 p3 pfet 2} {
     dl::dev $d sky130_fd_pr__${gen}_01v8 $x $yn w $w l 0.15 topc 0
     set x [expr {[lindex [dl::term $d bbox] 2] + 0.3}]
@@ -174,7 +175,7 @@ foreach y [list $yo1p $yo1n $yo1b] { dl::via via1 $xo1 $y }
 
 # TAIL AND SOURCE: vdd on the even strips (outer ones to the rings, the middle one to the vdd line),
 # tail and o2 on the odd ones; gates strapped up to pb
-foreach {m drain} [list mt $ytail ms $yo2] {
+foreach {m drain} [list ms $yo2 mt $ytail] {
     set s [dl::term $m sd]
     set t [dl::tap $m left]
     set tap($m) $t
@@ -209,7 +210,7 @@ foreach t [list $tp1 $tp2 $tp3] {
     dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvddl
     dl::via via1 [dl::cx $t] $yvddl
 }
-dl::wire metal2 $wm2 [dl::cx $tap(mt)] $yvddl [dl::cx [lindex [dl::term ms sd] 2]] $yvddl
+dl::wire metal2 $wm2 [dl::cx $tap(ms)] $yvddl [dl::cx $tp3] $yvddl
 # sources to the rings
 totap [lindex [dl::term n1 sd] 0] $tn1
 totap [lindex [dl::term p1 sd] 1] $tp1
@@ -244,7 +245,7 @@ dl::wire metal2 $wm2 $d1 $ydrain $d1 $ylow [lindex $xin 1] $ylow [lindex $xin 1]
 dl::wire metal2 $wm2 $d2 $ydrain $d2 $ylow [lindex $xin 2] $ylow [lindex $xin 2] $ygate
 
 # O2: the source's drains, MN5/6's drains and the first inverter
-dl::wire metal2 $wm2 [lindex $xin 0] $yo2 [dl::cx [lindex [dl::term mn sd] 7]] $yo2
+dl::wire metal2 $wm2 [dl::cx [lindex [dl::term mn sd] 1]] $yo2 [lindex $xin 0] $yo2
 
 # PORTS
 set h 0.16

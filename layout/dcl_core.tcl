@@ -17,7 +17,7 @@ proc tap_part {inst side from to} {
 # capacitors along the bottom: C_vl (vl over vss) on the left, C (ramp over vl) on the right, on the
 # side that faces the latch's reset switch
 dl::dev cvl sky130_fd_pr__cap_mim_m3_1 0 0 w 27.3 l 27.3 nx 3 ny 2
-dl::dev ct sky130_fd_pr__cap_mim_m3_1 92 0 w 18.45 l 18.45 nx 2 ny 2
+dl::dev ct sky130_fd_pr__cap_mim_m3_1 92 0 w 17.58 l 17.58 nx 2 ny 2
 
 # mirror row, fingers D D A A B B C C C C B B A A D D (A reference, B capacitor, C string): gate
 # contacts on top, strips leave downwards to the buses

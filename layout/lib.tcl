@@ -38,14 +38,14 @@ proc dl::wire {layer w args} {
 }
 
 # one contact with its landing pads, centred on x y: mcon (li-m1), via1 (m1-m2), via2 (m2-m3),
-# via3 (m3-m4), pcon (poly-li)
+# via3 (m3-m4), pcon (poly-li); a metal3 pad is 0.5 um square, the least area of metal3 alone
 proc dl::via {kind x y} {
     switch $kind {
         pcon  { set cut polycont; set c 0.17; set lo {poly 0.33}; set hi {locali 0.33} }
         mcon  { set cut viali; set c 0.17; set lo {locali 0.17}; set hi {metal1 0.29} }
         via1  { set cut via1;  set c 0.26; set lo {metal1 0.32}; set hi {metal2 0.32} }
-        via2  { set cut via2;  set c 0.28; set lo {metal2 0.37}; set hi {metal3 0.37} }
-        via3  { set cut via3;  set c 0.32; set lo {metal3 0.38}; set hi {metal4 0.38} }
+        via2  { set cut via2;  set c 0.28; set lo {metal2 0.37}; set hi {metal3 0.5} }
+        via3  { set cut via3;  set c 0.32; set lo {metal3 0.5}; set hi {metal4 0.38} }
         default { error "dl::via: no contact $kind" }
     }
     set x [dl::snap $x]; set y [dl::snap $y]
@@ -215,7 +215,10 @@ proc dl::dev {inst gen x y args} {
         set def ""
         foreach c [cellname list children $top] { if {[lsearch $before $c] < 0} { set def $c } }
         if {$def eq ""} { error "dl::dev: no new cell for $inst ($gen $args)" }
-        # the generator names a cell by its parameters, so equal devices of two leaves share one cell
+        # a name of the leaf's own: the generator's names are not unique from one leaf to another
+        set name ${top}_d[array size defs]
+        cellname rename $def $name
+        set def $name
         writeall force $def
         set defs($key) $def
         set geom($def) [dl::terminals $def $kind]
@@ -287,7 +290,7 @@ proc dl::strap {inst which} {
 
 # LEAF CELLS IN THE TOP
 
-# a leaf's bounding box and its port labels, read from its .mag (found on Magic's search path)
+# a leaf's port labels (and the bounding box of its .mag), read from its .mag on Magic's search path
 proc dl::read_leaf {cell} {
     set file ""
     foreach dir [concat . [path search]] {
@@ -328,10 +331,22 @@ proc dl::read_leaf {cell} {
     return [dict create bbox $bbox ports $ports]
 }
 
-# place a leaf (instance inst) with its bounding box's lower-left corner at x y
+# place a leaf (instance inst) with its bounding box's lower-left corner at x y. The leaf is read
+# from its GDS before (exactly what its own checks saw); its bounding box is taken from Magic and its
+# ports from its .mag
 proc dl::leaf {inst cell x y} {
     variable geom; variable place
-    if {![info exists geom($cell)]} { set geom($cell) [dl::read_leaf $cell] }
+    if {![info exists geom($cell)]} {
+        set geom($cell) [dl::read_leaf $cell]
+        set top [cellname list self]
+        load $cell
+        select top cell
+        units microns
+        dict set geom($cell) bbox [box values]
+        units internal
+        select clear
+        load $top
+    }
     box values [dl::i $x]i [dl::i $y]i [dl::i $x]i [dl::i $y]i
     getcell $cell
     identify $inst

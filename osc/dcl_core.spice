@@ -77,10 +77,10 @@ XR3_3  r3_2 vss   vss sky130_fd_pr__res_high_po_1p41 l=13.25
 * With the ramp node's own capacitance to vss (about 0.24 pF: drains, gates, wire, port load),
 * T = C (R2 + R4) k_S / k_C + t_d; the side of 18.45 um was set by osc at tt to centre the frequency in 3.92 to 3.95 MHz (3.934 MHz, schematic).
 * Top plate (c0) on ramp, bottom plate (metal3, the larger parasitic to substrate) on vl.
-XC1 ramp vl sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
-XC2 ramp vl sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
-XC3 ramp vl sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
-XC4 ramp vl sky130_fd_pr__cap_mim_m3_1 w=18.45 l=18.45
+XC1 ramp vl sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
+XC2 ramp vl sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
+XC3 ramp vl sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
+XC4 ramp vl sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
 * --- Bypass C_vl, vl to vss: 6 units of 27.3 x 27.3 um, 9.1 pF. The reset dumps the ramp node's
 * capacitance to ground (about 0.24 pF) and the switch's channel charge into vl, and the ramp rides on vl
 * while vl recovers with R3 C_vl. The slope error early in the on-time goes as Cp T / (R3 C_vl^2) times

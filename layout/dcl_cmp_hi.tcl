@@ -1,0 +1,283 @@
+source [file join [file dirname [info script]] lib.tcl]
+load dcl_cmp_hi
+
+# a source or drain strip to a routing level: metal1 up (or down) from its end, via1 at the level
+proc up {box level} {
+    dl::wire metal1 0.23 [dl::cx $box] [lindex $box 3] [dl::cx $box] $level
+    dl::via via1 [dl::cx $box] $level
+}
+proc down {box level} {
+    dl::wire metal1 0.23 [dl::cx $box] [lindex $box 1] [dl::cx $box] $level
+    dl::via via1 [dl::cx $box] $level
+}
+
+# a source or drain strip to the tap metal of its ring, level with the strip's middle
+proc totap {box tap} {
+    set y [dl::cy $box]
+    if {[dl::cx $tap] < [dl::cx $box]} { set x [lindex $tap 2] } else { set x [lindex $tap 0] }
+    dl::wire metal1 0.23 $x $y [dl::cx $box] $y
+}
+
+# LEVELS
+# Metal2 runs along x at fixed levels, metal1 along y. Bottom channel: gates of the nmos row. Middle
+# channel: the nmos strips rise no higher than x and the load strips fall no lower than x, so the
+# two rows' stubs never meet; d2 has a line in each half, joined by a metal1 link at the left end.
+set yvss 0.0
+set ynb 1.05
+set yinp 1.65
+set yinn 2.25
+set yn 2.2            ;# nmos row
+set yres 0.6          ;# resistor column
+set ytail 9.5
+set yd2n 10.1         ;# d2 under the pair, vss under the tail
+set yvssl 10.1
+set yx 10.85
+set yd2p 11.6
+set ys3 12.2
+set ys4 12.8
+set yy 13.7            ;# apart from s4, which runs beside it to the resistors
+set yp 13.9           ;# load row
+set yi 14.3           ;# inverter row
+set ylow 14.35
+set ydrain 17.9
+set yjoin 20.5        ;# MP5 drains, above the load row
+set yt1 21.1          ;# load gates: d2
+set ys5 21.7
+set yvdd 22.7
+set xl 0.0
+set xr 46.0
+set xd2 0.6           ;# d2 link
+set wm2 0.2           ;# metal2 lines, thin for less coupling between them
+set xl2 [expr {$xl + $wm2 / 2}]   ;# metal2 line ends at the edges
+set xr2 [expr {$xr - $wm2 / 2}]
+
+# DEVICES
+# Input pair in one diffusion, ten fingers of 5/1: dummy A A B B B B A A dummy (A = MN1 on inp,
+# B = MN2 on inn). The tail strips are the odd ones; each dummy's gate and outer strip join the tail.
+dl::dev pair sky130_fd_pr__nfet_01v8 1.4 $yn w 5 l 1 nf 10 topc 0
+# Sink MN6 (fingers 1 to 3, next to MP5 and the first inverter) and tail MT (fingers 4 to 9) share
+# one diffusion of 4/2 fingers on nb.
+dl::dev sink sky130_fd_pr__nfet_01v8 16.97 $yn w 4 l 2 nf 9 topc 0
+# Loads in units of 5/0.15 with shared rings: D A B C C B A D (A = MP3, B = MP4, C = MP5, D dummy).
+# A, B and D have their gate contacts on top, so their strips fall into the middle channel; C has
+# them below, so that x reaches MP5's gates straight from its line, and its strips rise.
+set xload 2.1
+foreach k {0 1 2 3 4 5 6 7} {
+    set contacts [expr {$k in {3 4} ? {topc 0} : {topc 1 botc 0}}]
+    if {$k == 0} {
+        dl::dev u0 sky130_fd_pr__pfet_01v8 $xload $yp w 5 l 0.15 {*}$contacts
+        set ring [dl::term u0 ring]
+        set pitch [expr {[lindex $ring 2] - [lindex $ring 0] - 0.17}]
+    } else {
+        dl::dev u$k sky130_fd_pr__pfet_01v8 [expr {$xload + $k * $pitch}] $yp w 5 l 0.15 {*}$contacts
+    }
+}
+# Degeneration resistors side by side in one ring: dummy R3 R4 R5 dummy
+dl::dev res sky130_fd_pr__res_high_po_0p35 40.25 $yres w 0.35 l 14 nx 5
+# Inverters in a row, alternately mirrored so that like devices face each other: N1 P1 P2 N2 N3 P3.
+# N1's ring tap lands on the sink's second strip (vss).
+set x [expr {[dl::cx [lindex [dl::term sink sd] 1]] - 0.265}]
+foreach {d gen w} {n1 nfet 0.42 p1 pfet 0.84 p2 pfet 1 n2 nfet 0.42 n3 nfet 1 p3 pfet 1.5} {
+    dl::dev $d sky130_fd_pr__${gen}_01v8 $x $yi w $w l 0.15 topc 0
+    set x [expr {[lindex [dl::term $d bbox] 2] + 0.3}]
+}
+# one n-well for the facing pfets (their rings are apart: contacts of rings of unequal height clash)
+lassign [dl::term p1 bbox] x1 y1
+lassign [dl::term p2 bbox] - - x2
+dl::rect nwell $x1 $y1 $x2 [lindex [dl::term p1 bbox] 3]
+
+# SUPPLY RAILS
+dl::rect metal1 $xl [expr {$yvss - 0.4}] $xr [expr {$yvss + 0.4}]
+dl::rect metal1 $xl [expr {$yvdd - 0.4}] $xr [expr {$yvdd + 0.4}]
+
+# VSS: pair, tail and resistor rings to the rail
+foreach {m side} {pair left sink left res left res right} {
+    set t [dl::tap $m $side]
+    dl::wire metal1 0.29 [dl::cx $t] [lindex $t 1] [dl::cx $t] $yvss
+}
+set tsink [dl::tap sink left]
+dl::wire metal1 0.29 [dl::cx $tsink] [lindex $tsink 3] [dl::cx $tsink] $yvssl
+dl::via via1 [dl::cx $tsink] $yvssl
+
+# INPUT PAIR
+set s [dl::term pair sd]
+set g [dl::term pair gb]
+# dummies: gate bar and outer strip joined, the strip to the tail
+set s0 [lindex $s 0]; set g0 [lindex $g 0]
+dl::rect metal1 [lindex $s0 0] [lindex $g0 1] [expr {[lindex $s0 2] + 0.35}] [expr {[lindex $s0 1] + 0.15}]
+set s10 [lindex $s 10]; set g9 [lindex $g 9]
+dl::rect metal1 [expr {[lindex $s10 0] - 0.35}] [lindex $g9 1] [lindex $s10 2] [expr {[lindex $s10 1] + 0.15}]
+foreach k {0 1 3 5 7 9 10} { up [lindex $s $k] $ytail }
+foreach k {2 8} { up [lindex $s $k] $yx }
+foreach k {4 6} { up [lindex $s $k] $yd2n }
+# gates: inp on fingers 2, 3, 8, 9; inn on 4 to 7
+foreach {a b level} [list 1 2 $yinp 3 6 $yinn 7 8 $yinp] {
+    set ga [lindex $g $a]; set gb [lindex $g $b]
+    dl::rect metal1 [lindex $ga 0] [lindex $ga 1] [lindex $gb 2] [lindex $gb 3]
+    set xg [expr {([lindex $ga 0] + [lindex $gb 2]) / 2.0}]
+    dl::wire metal1 0.23 $xg [lindex $ga 1] $xg $level
+    dl::via via1 $xg $level
+    lappend xgate($level) $xg
+}
+dl::wire metal2 $wm2 $xl2 $yinp [lindex $xgate($yinp) end] $yinp
+dl::wire metal2 $wm2 $xl2 $yinn [lindex $xgate($yinn) end] $yinn
+
+# TAIL AND SINK
+set s [dl::term sink sd]
+foreach k {1 3 5 7 9} { up [lindex $s $k] $yvssl }
+foreach k {4 6 8} { up [lindex $s $k] $ytail }
+foreach k {0 2} { up [lindex $s $k] $yy }
+set g [dl::strap sink gb]
+set xg [dl::cx [lindex [dl::term sink gb] 0]]
+dl::wire metal1 0.23 $xg [lindex $g 1] $xg $ynb
+dl::via via1 $xg $ynb
+dl::wire metal2 $wm2 $xl2 $ynb $xg $ynb
+dl::wire metal2 $wm2 [dl::cx [lindex [dl::term pair sd] 0]] $ytail [dl::cx [lindex $s 8]] $ytail
+
+# LOADS
+# vdd: the row's outer ring sides, the dummies (strips joined below, outer strip to the ring,
+# gate to the rail)
+set tl [dl::tap u0 left]
+set tr [dl::tap u7 right]
+foreach t [list $tl $tr] { dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd }
+foreach {u outer t} [list u0 0 $tl u7 1 $tr] {
+    set s [dl::term $u sd]
+    dl::rect metal1 [lindex $s 0 0] [expr {[lindex $s 0 1] - 0.3}] [lindex $s 1 2] [expr {[lindex $s 0 1] + 0.05}]
+    totap [lindex $s $outer] $t
+    set gt [lindex [dl::term $u gt] 0]
+    dl::wire metal1 0.23 [dl::cx $gt] [lindex $gt 3] [dl::cx $gt] $yvdd
+}
+# strips: source left, drain right in A and B
+foreach {u src drn} [list u1 $ys3 $yd2p u2 $ys4 $yx u5 $ys4 $yx u6 $ys3 $yd2p] {
+    set s [dl::term $u sd]
+    down [lindex $s 0] $src
+    down [lindex $s 1] $drn
+}
+# gates: A and B bars joined on each side (d2)
+foreach {a b} {u1 u2 u5 u6} {
+    set ga [lindex [dl::term $a gt] 0]; set gb [lindex [dl::term $b gt] 0]
+    dl::rect metal1 [lindex $ga 0] [lindex $ga 1] [lindex $gb 2] [lindex $gb 3]
+    set xg [expr {([lindex $ga 0] + [lindex $gb 2]) / 2.0}]
+    dl::wire metal1 0.23 $xg [lindex $ga 3] $xg $yt1
+    dl::via via1 $xg $yt1
+}
+dl::wire metal2 $wm2 $xd2 $yt1 $xg $yt1
+dl::wire metal1 0.23 $xd2 $yt1 $xd2 $yd2n
+foreach y [list $yt1 $yd2p $yd2n] { dl::via via1 $xd2 $y }
+set ps [dl::term pair sd]
+dl::wire metal2 $wm2 $xd2 $yd2n [dl::cx [lindex $ps 6]] $yd2n
+dl::wire metal2 $wm2 $xd2 $yd2p [dl::cx [lindex [dl::term u6 sd] 1]] $yd2p
+
+# MP5: gates down to x; the inner strips (y) joined above the row, the outer ones (s5) above that
+set ga [lindex [dl::term u3 gb] 0]; set gb [lindex [dl::term u4 gb] 0]
+dl::rect metal1 [lindex $ga 0] [lindex $ga 1] [lindex $gb 2] [lindex $gb 3]
+dl::wire metal1 0.23 [dl::cx $ga] [lindex $ga 1] [dl::cx $ga] $yx
+dl::via via1 [dl::cx $ga] $yx
+dl::wire metal2 $wm2 [dl::cx [lindex $ps 2]] $yx [dl::cx [lindex $ps 8]] $yx
+set a [lindex [dl::term u3 sd] 1]; set b [lindex [dl::term u4 sd] 0]
+dl::wire metal1 0.23 [dl::cx $a] [lindex $a 3] [dl::cx $a] $yjoin [dl::cx $b] $yjoin [dl::cx $b] [lindex $b 3]
+set xyv [expr {([dl::cx $a] + [dl::cx $b]) / 2.0}]
+dl::via via1 $xyv $yjoin
+dl::wire metal2 $wm2 $xyv $yjoin $xyv $yy
+up [lindex [dl::term u3 sd] 0] $ys5
+up [lindex [dl::term u4 sd] 1] $ys5
+
+# DEGENERATION: R3 and R4 from vdd (top) to the load sources (bottom); R5 the other way up, since
+# s5 arrives from above the row, with vdd brought to its bottom pad between it and the dummy; dummies
+# on the ring
+set rt [dl::term res t]
+set rb [dl::term res b]
+set rtl [dl::tap res left]
+set rtr [dl::tap res right]
+foreach k {0 4} t [list $rtl $rtr] {
+    totap [lindex $rt $k] $t
+    totap [lindex $rb $k] $t
+}
+foreach k {1 2} level [list $ys3 $ys4] u {u1 u2} {
+    set p [lindex $rt $k]
+    dl::wire metal1 0.25 [dl::cx $p] [lindex $p 3] [dl::cx $p] $yvdd
+    set p [lindex $rb $k]
+    set yv [expr {[lindex $p 3] + 0.45}]
+    dl::wire metal1 0.25 [dl::cx $p] [lindex $p 3] [dl::cx $p] $yv
+    dl::via via1 [dl::cx $p] $yv
+    dl::wire metal2 $wm2 [dl::cx [lindex [dl::term $u sd] 0]] $level [dl::cx $p] $level [dl::cx $p] $yv
+}
+set p [lindex $rt 3]
+set yv [expr {[lindex $p 3] + 0.45}]
+dl::wire metal1 0.25 [dl::cx $p] [lindex $p 3] [dl::cx $p] $yv
+dl::via via1 [dl::cx $p] $yv
+dl::wire metal2 $wm2 [dl::cx [lindex [dl::term u3 sd] 0]] $ys5 [dl::cx $p] $ys5 [dl::cx $p] $yv
+set p [lindex $rb 3]
+set xv [expr {([lindex $p 2] + [lindex $rb 4 0]) / 2.0}]
+dl::wire metal1 0.25 [dl::cx $p] [dl::cy $p] $xv [dl::cy $p]
+dl::wire metal1 0.17 $xv [dl::cy $p] $xv $yvdd
+
+# VSS LINE under the inverters: the tail's sources and the inverters' rings
+dl::wire metal2 $wm2 [dl::cx $tsink] $yvssl [dl::cx [lindex [dl::term sink sd] 9]] $yvssl
+
+# INVERTERS
+# y -> yb -> y2 -> out. Each pair of strips facing each other is the output, joined above the row;
+# the gates are joined below it. Inputs come in on metal2 from below, outputs leave from above.
+set tn1 [dl::tap n1 left]
+set tp1 [dl::tap p1 right]
+set tp2 [dl::tap p2 left]
+set tn2 [dl::tap n2 right]
+set tn3 [dl::tap n3 left]
+set tp3 [dl::tap p3 right]
+# vss from the nfet rings: N1 straight down onto a sink source strip's via; N2 and N3 joined below
+# the row, then down between them onto another
+dl::wire metal1 0.29 [dl::cx $tn1] [lindex $tn1 1] [dl::cx $tn1] $yvssl
+set xs5 [dl::cx [lindex [dl::term sink sd] 5]]
+set yb [expr {$yi - 0.3}]
+dl::wire metal1 0.29 [dl::cx $tn2] [lindex $tn2 1] [dl::cx $tn2] $yb [dl::cx $tn3] $yb [dl::cx $tn3] [lindex $tn3 1]
+dl::wire metal1 0.29 $xs5 $yb $xs5 $yvssl
+foreach t [list $tp1 $tp2 $tp3] { dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd }
+# sources to the rings
+totap [lindex [dl::term n1 sd] 0] $tn1
+totap [lindex [dl::term p1 sd] 1] $tp1
+totap [lindex [dl::term p2 sd] 0] $tp2
+totap [lindex [dl::term n2 sd] 1] $tn2
+totap [lindex [dl::term n3 sd] 0] $tn3
+totap [lindex [dl::term p3 sd] 1] $tp3
+# outputs and inputs; the via on each gate bridge sits between its two devices
+foreach {n p dn dp} {n1 p1 1 0 p2 n2 1 0 n3 p3 1 0} {
+    set a [lindex [dl::term $n sd] $dn]; set b [lindex [dl::term $p sd] $dp]
+    dl::wire metal1 0.23 [dl::cx $a] [lindex $a 3] [dl::cx $a] $ydrain [dl::cx $b] $ydrain [dl::cx $b] [lindex $b 3]
+    set ga [lindex [dl::term $n gb] 0]; set gb [lindex [dl::term $p gb] 0]
+    set y1 [expr {min([lindex $ga 1], [lindex $gb 1])}]
+    set y2 [expr {max([lindex $ga 3], [lindex $gb 3])}]
+    dl::rect metal1 [lindex $ga 0] $y1 [lindex $gb 2] $y2
+    lappend xin [expr {([lindex [dl::term $n bbox] 2] + [lindex [dl::term $p bbox] 0]) / 2.0}]
+    set ygate [expr {($y1 + $y2) / 2.0}]
+}
+# the first one sits over the sink's y strip, so that y comes straight up to it
+set xin [lreplace [lsort -real $xin] 0 0 [dl::cx [lindex [dl::term sink sd] 2]]]
+foreach x $xin { dl::via via1 $x $ygate }
+# I1 from y; I1 -> I2 and I2 -> I3 down over the driving inverter and along below the row
+dl::wire metal2 $wm2 [lindex $xin 0] $ygate [lindex $xin 0] $yy
+set d1 [expr {[dl::cx [lindex [dl::term p1 sd] 0]] + 0.25}]
+set d2 [expr {[dl::cx [lindex [dl::term n2 sd] 0]] - 0.45}]
+set d3 [lindex $xin 2]
+foreach d [list $d1 $d2] {
+    dl::rect metal1 [expr {$d - 0.16}] [expr {$ydrain - 0.115}] [expr {$d + 0.16}] [expr {$ydrain + 0.115}]
+    dl::via via1 $d $ydrain
+}
+dl::via via1 $d3 $ydrain
+dl::wire metal2 $wm2 $d1 $ydrain $d1 $ylow [lindex $xin 1] $ylow [lindex $xin 1] $ygate
+dl::wire metal2 $wm2 $d2 $ydrain $d2 $ylow [lindex $xin 2] $ylow [lindex $xin 2] $ygate
+
+# Y: MP5's drains, the sink's drains and the first inverter
+dl::wire metal2 $wm2 $xyv $yy [dl::cx [lindex [dl::term sink sd] 2]] $yy
+
+# PORTS
+set h 0.16
+dl::wire metal2 $wm2 $d3 $ydrain $xr2 $ydrain
+dl::pin vss metal1 $xl [expr {$yvss - 0.4}] [expr {$xl + 0.8}] [expr {$yvss + 0.4}]
+dl::pin vdd metal1 $xl [expr {$yvdd - 0.4}] [expr {$xl + 0.8}] [expr {$yvdd + 0.4}]
+dl::pin inp metal2 $xl [expr {$yinp - $h}] [expr {$xl + 0.6}] [expr {$yinp + $h}]
+dl::pin inn metal2 $xl [expr {$yinn - $h}] [expr {$xl + 0.6}] [expr {$yinn + $h}]
+dl::pin nb metal2 $xl [expr {$ynb - $h}] [expr {$xl + 0.6}] [expr {$ynb + $h}]
+dl::pin out metal2 [expr {$xr - 0.6}] [expr {$ydrain - $h}] $xr [expr {$ydrain + $h}]
+
+dl::finish dcl_cmp_hi
+quit -noprompt
