@@ -2,6 +2,7 @@
 #   make        run the macro (bench osc) at the typical corner and print its figures
 #   make test   the project's own tests, then `signoff run` on every configuration in signoff/
 #   make layout       GDS of every drawn cell into build/layout (never committed)
+#   make layout-png   the macro's layout as doc/layout.png
 #   make crossings    (outside CI) each block's bench and osc at the four crossings, on the schematic
 #   make startup-mc   (outside CI) the start-up cases on 20 mismatch samples at ss
 #   make mc300        (outside CI) osc_schematic on 300 mismatch samples at tt and at ss (-40 C), for the
@@ -15,7 +16,7 @@ MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LEAVES := $(basename $(notdir $(filter-out layout/lib.tcl layout/declivity.tcl,$(wildcard layout/*.tcl))))
 CELLS := $(LEAVES) $(if $(wildcard layout/declivity.tcl),declivity)
 
-.PHONY: all osc test meas-test signoff mc300 layout crossings startup-mc
+.PHONY: all osc test meas-test signoff mc300 layout layout-png crossings startup-mc
 
 all: osc
 
@@ -45,6 +46,11 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl
 
 build/layout/declivity.gds: $(LEAVES:%=build/layout/%.gds)
 
+# the datasheet's picture of the macro (committed: doc/layout.png)
+PYTHON_EXE ?= python3
+layout-png: build/layout/declivity.gds
+	$(PYTHON_EXE) layout/png.py $< doc/layout.png
+
 test: meas-test layout signoff
 
 # the crossings, each at its own temperature: slow and cold; fast and hot at low supply; slow
@@ -70,5 +76,5 @@ startup-mc:
 	$(SIGNOFF) sim benches/sweeps.toml startup --corner ss --samples 20 -j 2 --out build/startup-mc
 
 mc300:
-	$(SIGNOFF) sim signoff/declivity.toml osc_schematic --corner tt --samples 300
-	$(SIGNOFF) sim signoff/declivity.toml osc_schematic --corner ss --samples 300
+	$(SIGNOFF) sim signoff/declivity.toml osc_schematic --corner tt --samples 300 -j 3 --out build/mc300/tt
+	$(SIGNOFF) sim signoff/declivity.toml osc_schematic --corner ss --samples 300 -j 3 --out build/mc300/ss
