@@ -1,38 +1,150 @@
-declivity-clock: second review of the plan
-==========================================
+declivity-clock: design review table
+=====================================
 
-Cases found by reading the plan and the specification, which held for the plan. Each is kept as a row
-or a test of the project; what was run is in docs/review.md.
+Every finding of the project's design reviews: R1 to R8 from the review of the plan, C1 to C4 from the
+second review of the plan, R9 to R12 from the review of the first transistor cut and of the layout,
+extraction and model plan. State is one of: shown (a test or run shows the fix holds), open (not yet
+shown), missed (shown not to hold, with its figure). "CI" means `signoff run signoff/declivity.toml`
+as `.ci/run` makes it, on commit listed in the README's results; its rows run on the extracted macro
+(osc, supply, startup, drift), on the leaves' extractions (ota_loop, jitter) or on the schematic
+(osc_schematic, headroom), as each entry says. Figures of runs outside CI name their make target.
 
-1. The ramp must start the on-time at its valley
-------------------------------------------------
-If clk rises while vl is still recovering from the reset (or while the switch is still turning off),
-the ramp falls for some nanoseconds after the on-time has begun. A PWM comparator with its control
-voltage just above the valley then sees ramp above control at the start of the on-time and drops the
-pulse, so the converter loses its lowest duty cycles. No specification row sees this: nonlinearity is
-judged only above the 10% point. Rule: clk rises only after the reset switch is off and the ramp rises
-from clk's rising edge. Row: ramp_dip (osc), at every corner and both temperature ends.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 24 19 20
 
-2. A reference loop out of regulation hides from the frequency rows
--------------------------------------------------------------------
-I_ref cancels in the period, so an OTA that has run out of output range (hot, fast, at high supply,
-where the mirror needs pg higher than the pair can pull it) raises I_ref and with it the ramp's valley
-and top, while frequency, supply change, duty and percentage nonlinearity all still pass. Rule: the
-ramp's valley and top are held at every corner and temperature, and the OTA's output side has its
-headroom at ff, 125 C, 1.98 V as well as cold at 1.62 V. Rows: ramp_valley and ramp_peak (osc); the
-headroom bench prints the OTA's output side.
-
-3. Changes held to a lone maximum must be magnitudes
------------------------------------------------------
-A signed change (a frequency that falls with supply, a model period shorter than the transistors')
-meets a lone maximum by being negative. Rule: fchange_pct is 100 |f(1.98 V) - f(1.62 V)| / f(1.62 V),
-and the model's period_error_pct is 100 |T_model - T_transistors| / T_transistors. The measurement is
-tested with the same two frequencies in both orders (tests/meas_test.tcl).
-
-4. Two clk edges are not a start
---------------------------------
-From a ramp at vdd with the latch reset, cmp_hi fires and the switch dumps C: two clk edges follow
-within about 10 ns although the capacitor never charged. A start-up case that ends at the second edge
-counts such a macro as started even if it then stops. Rule: a start counts only after two consecutive
-full charge-and-reset cycles whose periods lie inside the frequency limits (for a supply ramp, after
-the supply has settled); a case that times out is stuck.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - state
+   * - R1
+     - Headroom at 1.62 V, -40 C: a PMOS pair at 0.6 V leaves its tail nothing; cmp_hi's NMOS pair
+       under long-L diode loads and cmp_lo's pair at 0.4 V are marginal.
+     - high
+     - The OTA compares a tap one third up R1 with vref / 3 (design note 1); cmp_hi's loads are
+       short-L pfets with degeneration; cmp_lo's pair is W/L 40/0.25 with its bulk on the tail and
+       W/L 3/1 loads (note 6).
+     - headroom bench, six project rows at every corner and both temperature ends (CI, schematic);
+       `make crossings`.
+     - shown: least VDS - VDsat 0.110 V (OTA tail, ss, -40 C), cmp_lo 0.130 V, cmp_hi 0.184 V, core
+       0.365 V, bias 0.312 V, OTA output side 0.164 V.
+   * - R2
+     - The reset dumps the ramp node's capacitance into vl, a 10 kohm node: vl bounces, the switch
+       loses drive and the reset stretches.
+     - medium
+     - C_vl from vl to vss: 9.1 pF (note 8), not the plan's 0.5 pF; R3 C_vl is 90 ns, not 6 ns, on
+       purpose (notes 7, 8).
+     - osc prints vl_bounce_mv and clk_low_ns; rows ramp_nonlinearity, ramp_dip and ramp_slope (CI,
+       extracted).
+     - shown: bounce 20 to 27 mV (budget 150 mV), nonlinearity at most 0.28%. The clk-low budget of
+       8 ns is missed after extraction (9.1 to 12.9 ns, note 10); max duty still at least 94.0%.
+   * - R3
+     - With s_n = r_n = 0 a NAND latch lets clk rise with the switch still on.
+     - high
+     - Reset-dominant latch (AOI21 and NAND2); clk from the switch gate (note 3).
+     - supply prints, at 1.62 and 1.98 V, the time from r_n's fall to q's fall and s_n's level then
+       (CI, extracted); block bench latch forces the both-low case.
+     - shown: q falls 0.10 to 0.19 ns after r_n at every corner and both supplies; s_n is already
+       high (at least 1.53 V) when r_n falls.
+   * - R4
+     - cmp_lo's offset against the vlt - vl window can hang the reset for ever.
+     - high
+     - vlt - vl = 65 mV (R4 of 2 units against R3 of 3).
+     - `make mc300` (osc_schematic, 300 samples at tt and at ss); `make startup-mc` (20 samples at
+       ss); block bench cmp_lo prints the window margin.
+     - shown: no hang in 300 samples at tt and 300 at ss, nor in 180 start-up cases on mismatch
+       (doc/sweeps.md); window margin 62.7 to 66.0 mV over the crossings.
+   * - R5
+     - The corners paired slow transistors only with slow passives, so max duty and supply change
+       never met their worst case.
+     - medium
+     - The fourth locked corner ss_lowrc.
+     - Every locked row at ss_lowrc (CI, extracted).
+     - shown: ss_lowrc gives the least max duty (94.03% at 125 C) and the largest supply change
+       (0.49% at -40 C).
+   * - R6
+     - The reset pulse's change over supply eats the supply budget.
+     - medium
+     - Comparators' second stages and the switch driver run on bias-set currents.
+     - supply at all eight corner and temperature points (CI, extracted).
+     - shown for the row: fchange_pct at most 0.49% against 1.5%. Missed: the budget t_d <= 2% of T
+       (cmp_hi's delay alone 5 to 10 ns, note 5).
+   * - R7
+     - With tt at 4.0 MHz, ff cold lands 2% inside 5.6 MHz.
+     - medium
+     - C re-centred on the extraction so that tt sits inside 3.92 to 3.96 MHz (note 9).
+     - freq_typ and freq_corners (CI, extracted).
+     - shown: tt 3.941 MHz; 2.990 MHz (ss, 125 C) to 5.234 MHz (ff, -40 C), 6.8% and 6.5% inside the
+       limits.
+   * - R8
+     - CI time about twice its 30-minute aim.
+     - low
+     - Benches start from the operating point and measure three whole periods; configurations run
+       one after another, each using every core.
+     - `.ci/run` prints its wall time.
+     - shown: the whole CI run's time is in the README.
+   * - C1
+     - The ramp must start the on-time at its valley: a clk that rises while the switch is still
+       turning off lets the ramp fall after the on-time has begun.
+     - medium
+     - clk taken from the switch gate through a buffer whose first stage flips only below about 0.6 V.
+     - rows ramp_dip (CI, extracted, every corner and temperature) and ramp_dip_schematic (CI,
+       schematic, tt); fault latch_clk_from_qb.
+     - shown: ramp_dip 0 mV everywhere; the fault gives 5.5 mV and is caught.
+   * - C2
+     - A reference loop out of regulation hides from the frequency rows, since I_ref cancels.
+     - medium
+     - Rows on the ramp's valley and top; the OTA's output side has its own headroom row.
+     - rows ramp_valley, ramp_peak (CI, extracted), headroom_ota_out (CI, schematic).
+     - shown: valley 0.185 to 0.190 V, peak 1.010 to 1.027 V.
+   * - C3
+     - Changes held to a lone maximum must be magnitudes, or a negative change passes.
+     - medium
+     - fchange_pct is 100 abs(f(1.98 V) - f(1.62 V)) / f(1.62 V); the model's period error will be a
+       magnitude too.
+     - tests/meas_test.tcl, cases supply_fall and supply_rise (the same two frequencies in both
+       orders).
+     - shown for supply; open for the model (not built).
+   * - C4
+     - Two clk edges are not a start.
+     - medium
+     - A start counts after two consecutive full charge-and-reset cycles with periods inside the
+       limits; a 3 us time-out counts as stuck.
+     - startup (CI, extracted); `make startup-mc`.
+     - shown: 0 stuck of 9 cases at each corner; slowest start 1307 ns (supply ramp).
+   * - R9
+     - The ramp's slope early in the on-time is low (17% under mid-ramp at 5% of the period) while vl
+       recovers with R3 C_vl = 30 ns.
+     - medium
+     - C_vl from 3.0 to 9.1 pF, so vl's bounce is a third and its recovery slower than a tenth of the
+       period matters (note 8).
+     - osc prints ramp_slope_err_pct; project row ramp_slope at most 5% at every corner and both
+       temperature ends (CI, extracted); tests/meas_test.tcl, case osc_slow_start.
+     - shown: at most 1.84% (ss_lowrc, -40 C), from 18.5% at tt before.
+   * - R10
+     - Benches that read device probes fail once a leaf is drawn, since extraction renumbers devices.
+     - high
+     - headroom instantiates declivity_schematic, whose subtree stays on the schematics. The block
+       benches instantiate blocks one by one with their own supplies and ideal neighbours, which the
+       whole-macro wrapper cannot give; they read probes, no row uses them, and they are run with
+       --schematic (`make crossings`).
+     - headroom rows in CI (schematic); `make crossings`.
+     - shown: headroom runs on the schematic with every leaf drawn; CI runs no block bench.
+   * - R11
+     - A kind-analog configuration with tt alone is refused, and one that lists only its own cell
+       cannot run osc.
+     - medium-high
+     - Each drawn cell's configuration declares tt, ss and ff, lists its own cell with its layout and
+       runs osc_leaves, a deck that includes the top's schematic and the other leaves' schematics;
+       its one row is held at tt with a reason. The top's configuration runs osc on its extraction.
+     - signoff/dcl_*.toml and signoff/declivity_top.toml in CI.
+     - shown: every drawn cell passes DRC, LVS and extraction, and its row, in CI.
+   * - R12
+     - Circuit and logic faults that patch osc/*.spice are not seen by rows on extractions.
+     - medium
+     - The latch's fault is aimed at ramp_dip_schematic on osc_schematic; the layout's fault patches
+       the layout script and is caught by LVS.
+     - [[fault]] entries in signoff/declivity.toml and signoff/dcl_core.toml (CI).
+     - shown: both caught.

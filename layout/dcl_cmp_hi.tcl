@@ -1,23 +1,6 @@
 source [file join [file dirname [info script]] lib.tcl]
 load dcl_cmp_hi
 
-# a source or drain strip to a routing level: metal1 up (or down) from its end, via1 at the level
-proc up {box level} {
-    dl::wire metal1 0.23 [dl::cx $box] [lindex $box 3] [dl::cx $box] $level
-    dl::via via1 [dl::cx $box] $level
-}
-proc down {box level} {
-    dl::wire metal1 0.23 [dl::cx $box] [lindex $box 1] [dl::cx $box] $level
-    dl::via via1 [dl::cx $box] $level
-}
-
-# a source or drain strip to the tap metal of its ring, level with the strip's middle
-proc totap {box tap} {
-    set y [dl::cy $box]
-    if {[dl::cx $tap] < [dl::cx $box]} { set x [lindex $tap 2] } else { set x [lindex $tap 0] }
-    dl::wire metal1 0.23 $x $y [dl::cx $box] $y
-}
-
 # LEVELS
 # Metal2 runs along x at fixed levels, metal1 along y. Bottom channel: gates of the nmos row. Middle
 # channel: the nmos strips rise no higher than x and the load strips fall no lower than x, so the
@@ -107,9 +90,9 @@ set s0 [lindex $s 0]; set g0 [lindex $g 0]
 dl::rect metal1 [lindex $s0 0] [lindex $g0 1] [expr {[lindex $s0 2] + 0.35}] [expr {[lindex $s0 1] + 0.15}]
 set s10 [lindex $s 10]; set g9 [lindex $g 9]
 dl::rect metal1 [expr {[lindex $s10 0] - 0.35}] [lindex $g9 1] [lindex $s10 2] [expr {[lindex $s10 1] + 0.15}]
-foreach k {0 1 3 5 7 9 10} { up [lindex $s $k] $ytail }
-foreach k {2 8} { up [lindex $s $k] $yx }
-foreach k {4 6} { up [lindex $s $k] $yd2n }
+foreach k {0 1 3 5 7 9 10} { dl::up [lindex $s $k] $ytail }
+foreach k {2 8} { dl::up [lindex $s $k] $yx }
+foreach k {4 6} { dl::up [lindex $s $k] $yd2n }
 # gates: inp on fingers 2, 3, 8, 9; inn on 4 to 7
 foreach {a b level} [list 1 2 $yinp 3 6 $yinn 7 8 $yinp] {
     set ga [lindex $g $a]; set gb [lindex $g $b]
@@ -124,9 +107,9 @@ dl::wire metal2 $wm2 $xl2 $yinn [lindex $xgate($yinn) end] $yinn
 
 # TAIL AND SINK
 set s [dl::term sink sd]
-foreach k {1 3 5 7 9} { up [lindex $s $k] $yvssl }
-foreach k {4 6 8} { up [lindex $s $k] $ytail }
-foreach k {0 2} { up [lindex $s $k] $yy }
+foreach k {1 3 5 7 9} { dl::up [lindex $s $k] $yvssl }
+foreach k {4 6 8} { dl::up [lindex $s $k] $ytail }
+foreach k {0 2} { dl::up [lindex $s $k] $yy }
 set g [dl::strap sink gb]
 set xg [dl::cx [lindex [dl::term sink gb] 0]]
 dl::wire metal1 0.23 $xg [lindex $g 1] $xg $ynb
@@ -143,15 +126,15 @@ foreach t [list $tl $tr] { dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::c
 foreach {u outer t} [list u0 0 $tl u7 1 $tr] {
     set s [dl::term $u sd]
     dl::rect metal1 [lindex $s 0 0] [expr {[lindex $s 0 1] - 0.3}] [lindex $s 1 2] [expr {[lindex $s 0 1] + 0.05}]
-    totap [lindex $s $outer] $t
+    dl::totap [lindex $s $outer] $t
     set gt [lindex [dl::term $u gt] 0]
     dl::wire metal1 0.23 [dl::cx $gt] [lindex $gt 3] [dl::cx $gt] $yvdd
 }
 # strips: source left, drain right in A and B
 foreach {u src drn} [list u1 $ys3 $yd2p u2 $ys4 $yx u5 $ys4 $yx u6 $ys3 $yd2p] {
     set s [dl::term $u sd]
-    down [lindex $s 0] $src
-    down [lindex $s 1] $drn
+    dl::down [lindex $s 0] $src
+    dl::down [lindex $s 1] $drn
 }
 # gates: A and B bars joined on each side (d2)
 foreach {a b} {u1 u2 u5 u6} {
@@ -179,8 +162,8 @@ dl::wire metal1 0.23 [dl::cx $a] [lindex $a 3] [dl::cx $a] $yjoin [dl::cx $b] $y
 set xyv [expr {([dl::cx $a] + [dl::cx $b]) / 2.0}]
 dl::via via1 $xyv $yjoin
 dl::wire metal2 $wm2 $xyv $yjoin $xyv $yy
-up [lindex [dl::term u3 sd] 0] $ys5
-up [lindex [dl::term u4 sd] 1] $ys5
+dl::up [lindex [dl::term u3 sd] 0] $ys5
+dl::up [lindex [dl::term u4 sd] 1] $ys5
 
 # DEGENERATION: R3 and R4 from vdd (top) to the load sources (bottom); R5 the other way up, since
 # s5 arrives from above the row, with vdd brought to its bottom pad between it and the dummy; dummies
@@ -190,8 +173,8 @@ set rb [dl::term res b]
 set rtl [dl::tap res left]
 set rtr [dl::tap res right]
 foreach k {0 4} t [list $rtl $rtr] {
-    totap [lindex $rt $k] $t
-    totap [lindex $rb $k] $t
+    dl::totap [lindex $rt $k] $t
+    dl::totap [lindex $rb $k] $t
 }
 foreach k {1 2} level [list $ys3 $ys4] u {u1 u2} {
     set p [lindex $rt $k]
@@ -233,12 +216,12 @@ dl::wire metal1 0.29 [dl::cx $tn2] [lindex $tn2 1] [dl::cx $tn2] $yb [dl::cx $tn
 dl::wire metal1 0.29 $xs5 $yb $xs5 $yvssl
 foreach t [list $tp1 $tp2 $tp3] { dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd }
 # sources to the rings
-totap [lindex [dl::term n1 sd] 0] $tn1
-totap [lindex [dl::term p1 sd] 1] $tp1
-totap [lindex [dl::term p2 sd] 0] $tp2
-totap [lindex [dl::term n2 sd] 1] $tn2
-totap [lindex [dl::term n3 sd] 0] $tn3
-totap [lindex [dl::term p3 sd] 1] $tp3
+dl::totap [lindex [dl::term n1 sd] 0] $tn1
+dl::totap [lindex [dl::term p1 sd] 1] $tp1
+dl::totap [lindex [dl::term p2 sd] 0] $tp2
+dl::totap [lindex [dl::term n2 sd] 1] $tn2
+dl::totap [lindex [dl::term n3 sd] 0] $tn3
+dl::totap [lindex [dl::term p3 sd] 1] $tp3
 # outputs and inputs; the via on each gate bridge sits between its two devices
 foreach {n p dn dp} {n1 p1 1 0 p2 n2 1 0 n3 p3 1 0} {
     set a [lindex [dl::term $n sd] $dn]; set b [lindex [dl::term $p sd] $dp]

@@ -1,23 +1,6 @@
 source [file join [file dirname [info script]] lib.tcl]
 load dcl_cmp_lo
 
-# a source or drain strip to a routing level: metal1 up (or down) from its end, via1 at the level
-proc up {box level} {
-    dl::wire metal1 0.23 [dl::cx $box] [lindex $box 3] [dl::cx $box] $level
-    dl::via via1 [dl::cx $box] $level
-}
-proc down {box level} {
-    dl::wire metal1 0.23 [dl::cx $box] [lindex $box 1] [dl::cx $box] $level
-    dl::via via1 [dl::cx $box] $level
-}
-
-# a source or drain strip to the tap metal of its ring, level with the strip's middle
-proc totap {box tap} {
-    set y [dl::cy $box]
-    if {[dl::cx $tap] < [dl::cx $box]} { set x [lindex $tap 2] } else { set x [lindex $tap 0] }
-    dl::wire metal1 0.23 $x $y [dl::cx $box] $y
-}
-
 # a metal1 bar over a run of gate contacts, and a stub from its middle to a level, with a via
 proc gates {first last level} {
     dl::rect metal1 [lindex $first 0] [lindex $first 1] [lindex $last 2] [lindex $last 3]
@@ -114,10 +97,10 @@ set s0 [lindex $s 0]; set g0 [lindex $g 0]
 dl::rect metal1 [lindex $s0 0] [lindex $g0 1] [expr {[lindex $s0 2] + 0.35}] [expr {[lindex $s0 1] + 0.15}]
 set s10 [lindex $s 10]; set g9 [lindex $g 9]
 dl::rect metal1 [expr {[lindex $s10 0] - 0.35}] [lindex $g9 1] [lindex $s10 2] [expr {[lindex $s10 1] + 0.15}]
-totap $s0 $tap(ld)
-foreach k {1 3 5 7 9 10} { up [lindex $s $k] $yvssl }
-foreach k {2 8} { up [lindex $s $k] $yd1n }
-foreach k {4 6} { up [lindex $s $k] $yo1n }
+dl::totap $s0 $tap(ld)
+foreach k {1 3 5 7 9 10} { dl::up [lindex $s $k] $yvssl }
+foreach k {2 8} { dl::up [lindex $s $k] $yd1n }
+foreach k {4 6} { dl::up [lindex $s $k] $yo1n }
 dl::wire metal2 $wm2 [dl::cx $tap(ld)] $yvssl [dl::cx $s10] $yvssl
 set xa [gates [lindex $g 1] [lindex $g 2] $yd1b]
 set xb [gates [lindex $g 3] [lindex $g 6] $yo1b]
@@ -128,9 +111,9 @@ dl::wire metal2 $wm2 [dl::cx [lindex $s 4]] $yo1n $xo1 $yo1n
 
 # MN5 AND MN6: o2 on the odd strips
 set s [dl::term mn sd]
-totap [lindex $s 0] $tap(mn)
-foreach k {2 4 6 8} { up [lindex $s $k] $yvssl }
-foreach k {1 3 5 7} { up [lindex $s $k] $yo2 }
+dl::totap [lindex $s 0] $tap(mn)
+foreach k {2 4 6 8} { dl::up [lindex $s $k] $yvssl }
+foreach k {1 3 5 7} { dl::up [lindex $s $k] $yo2 }
 dl::wire metal2 $wm2 [dl::cx $tap(mn)] $yvssl [dl::cx [lindex $s 8]] $yvssl
 set gm [dl::strap mn gb]
 set xg [dl::cx [lindex [dl::term mn gb] 0]]
@@ -146,14 +129,14 @@ dl::wire metal1 0.29 [dl::cx $tl] [lindex $tl 1] [dl::cx $tl] $ytail
 dl::via via1 [dl::cx $tl] $ytail
 foreach {u outer t} [list u0 0 $tl u9 1 $tr] {
     set s [dl::term $u sd]
-    totap [lindex $s $outer] $t
-    down [lindex $s [expr {1 - $outer}]] $ytail
+    dl::totap [lindex $s $outer] $t
+    dl::down [lindex $s [expr {1 - $outer}]] $ytail
     set gt [lindex [dl::term $u gt] 0]
-    totap $gt $t
+    dl::totap $gt $t
 }
-foreach u {u1 u2 u3 u4 u5 u6 u7 u8} { down [lindex [dl::term $u sd] 0] $ytail }
-foreach u {u1 u4 u5 u8} { down [lindex [dl::term $u sd] 1] $yd1p }
-foreach u {u2 u3 u6 u7} { down [lindex [dl::term $u sd] 1] $yo1p }
+foreach u {u1 u2 u3 u4 u5 u6 u7 u8} { dl::down [lindex [dl::term $u sd] 0] $ytail }
+foreach u {u1 u4 u5 u8} { dl::down [lindex [dl::term $u sd] 1] $yd1p }
+foreach u {u2 u3 u6 u7} { dl::down [lindex [dl::term $u sd] 1] $yo1p }
 dl::wire metal2 $wm2 $xd1 $yd1p [dl::cx [lindex [dl::term u8 sd] 1]] $yd1p
 dl::wire metal2 $wm2 [dl::cx [lindex [dl::term u2 sd] 1]] $yo1p $xo1 $yo1p
 # gates: inp on A, inn on B
@@ -181,13 +164,13 @@ foreach {m drain} [list ms $yo2 mt $ytail] {
     set tap($m) $t
     dl::wire metal1 0.29 [dl::cx $t] $yvddl [dl::cx $t] $yvdd
     dl::via via1 [dl::cx $t] $yvddl
-    totap [lindex $s 0] $t
+    dl::totap [lindex $s 0] $t
     set t [dl::tap $m right]
     dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd
-    totap [lindex $s 4] $t
-    down [lindex $s 2] $yvddl
-    down [lindex $s 1] $drain
-    down [lindex $s 3] $drain
+    dl::totap [lindex $s 4] $t
+    dl::down [lindex $s 2] $yvddl
+    dl::down [lindex $s 1] $drain
+    dl::down [lindex $s 3] $drain
     set gp [dl::strap $m gt]
     set xg [dl::cx [lindex [dl::term $m gt] end]]
     dl::wire metal1 0.23 $xg [lindex $gp 3] $xg $ypb
@@ -212,12 +195,12 @@ foreach t [list $tp1 $tp2 $tp3] {
 }
 dl::wire metal2 $wm2 [dl::cx $tap(ms)] $yvddl [dl::cx $tp3] $yvddl
 # sources to the rings
-totap [lindex [dl::term n1 sd] 0] $tn1
-totap [lindex [dl::term p1 sd] 1] $tp1
-totap [lindex [dl::term p2 sd] 0] $tp2
-totap [lindex [dl::term n2 sd] 1] $tn2
-totap [lindex [dl::term n3 sd] 0] $tn3
-totap [lindex [dl::term p3 sd] 1] $tp3
+dl::totap [lindex [dl::term n1 sd] 0] $tn1
+dl::totap [lindex [dl::term p1 sd] 1] $tp1
+dl::totap [lindex [dl::term p2 sd] 0] $tp2
+dl::totap [lindex [dl::term n2 sd] 1] $tn2
+dl::totap [lindex [dl::term n3 sd] 0] $tn3
+dl::totap [lindex [dl::term p3 sd] 1] $tp3
 # outputs and inputs; the via on each gate bridge sits between its two devices
 set xin {}
 foreach {n p dn dp} {n1 p1 1 0 p2 n2 1 0 n3 p3 1 0} {

@@ -59,12 +59,7 @@ dl::wire metal1 0.8 [expr {$xl + 0.4}] $yvdd [expr {$xr - 0.4}] $yvdd
 # DIVIDER: vref in at the top of unit 0, then down, up, ...; vthrd after unit 9 (top), vss after 14
 set top [dl::term rd t]
 set bot [dl::term rd b]
-for {set k 0} {$k < 14} {incr k} {
-    set pads [expr {$k % 2 ? $top : $bot}]
-    lassign [lindex $pads $k] a b
-    lassign [lindex $pads [expr {$k + 1}]] - - c d
-    dl::rect metal1 $a $b $c $d
-}
+dl::chain rd 0 14 b
 set t [dl::tap rd bottom]
 dl::wire metal1 0.29 [dl::cx $t] [lindex $t 1] [dl::cx $t] $yvss
 set p [lindex $bot 14]
@@ -81,12 +76,7 @@ dl::via via1 $xvt $yexit
 # R1: rtop at the top of bar 18, fb between bars 7 and 6 (top), vss after bar 1, into the dummy bar 0
 set top [dl::term r1 t]
 set bot [dl::term r1 b]
-for {set k 1} {$k < 18} {incr k} {
-    set pads [expr {$k % 2 ? $bot : $top}]
-    lassign [lindex $pads $k] a b
-    lassign [lindex $pads [expr {$k + 1}]] - - c d
-    dl::rect metal1 $a $b $c $d
-}
+dl::chain r1 1 18 b
 lassign [lindex $top 0] a b
 lassign [lindex $top 1] - - c d
 dl::rect metal1 $a $b $c $d

@@ -279,6 +279,35 @@ proc dl::tap {inst side} {
     return $m
 }
 
+# a source or drain strip to a routing level: metal1 up (or down) from its end, via1 at the level
+proc dl::up {box level} {
+    dl::wire metal1 0.23 [dl::cx $box] [lindex $box 3] [dl::cx $box] $level
+    dl::via via1 [dl::cx $box] $level
+}
+proc dl::down {box level} {
+    dl::wire metal1 0.23 [dl::cx $box] [lindex $box 1] [dl::cx $box] $level
+    dl::via via1 [dl::cx $box] $level
+}
+
+# a source or drain strip to the tap metal of its ring, level with the strip's middle
+proc dl::totap {box tap} {
+    set y [dl::cy $box]
+    if {[dl::cx $tap] < [dl::cx $box]} { set x [lindex $tap 2] } else { set x [lindex $tap 0] }
+    dl::wire metal1 0.23 $x $y [dl::cx $box] $y
+}
+
+# a row of resistor units in series, unit first to unit last: the first joint at its bottom pads
+# (side b) or top pads (t), then alternately, each a metal1 bar over both pads
+proc dl::chain {inst first last side} {
+    set pads [dict create t [dl::term $inst t] b [dl::term $inst b]]
+    for {set k $first} {$k < $last} {incr k} {
+        lassign [lindex [dict get $pads $side] $k] a b
+        lassign [lindex [dict get $pads $side] [expr {$k + 1}]] - - c d
+        dl::rect metal1 $a $b $c $d
+        set side [expr {$side eq "b" ? "t" : "b"}]
+    }
+}
+
 # join a device's gate contacts (gt or gb) by a metal1 bar of their own height
 proc dl::strap {inst which} {
     set bars [dl::term $inst $which]

@@ -102,3 +102,43 @@ BENCH --corner C` unless a note says otherwise.
   temperature ends then gave at most 2.59% (ff, -40 C), vl's bounce 18 to 25 mV, nonlinearity at most
   0.20%, the valley 0.187 to 0.191 V, frequency at tt 3.930 MHz (schematic, `signoff sim ... osc`
   at tt, ss, ff and ss_lowrc). The project row ramp_slope (at most 5%) holds it.
+
+## 9. The extracted macro ran 7.5% slow; C re-centred on the extraction
+- Seen: the first extraction of the whole top gave 3.636 MHz at tt (signoff/declivity_top.toml,
+  osc), against 3.930 MHz on the schematic with its old wire estimates.
+- Cause, by the drawn cells' own configurations (osc_leaves at tt, one leaf extracted at a time):
+  the core alone took the frequency from 3.942 to 3.764 MHz. Magic's extraction counts the metal4
+  over each MIM top plate as capacitance to the metal3 bottom plate, about 0.1 fF/um2 on top of the
+  device (122 fF from ramp to vl, 450 fF from vl to vss). The comparators' inner wiring cost another
+  2.4% (cmp_hi's node x and cmp_lo's node o2 carry about 10 fF each and are slewed by bias currents),
+  and the top's wiring about 1%.
+- Fix: the four units of C from 18.45 to 17.58 um square (two runs: 17.65 um gave 3.912 MHz). The
+  extracted macro then gave 3.941 MHz at tt and 2.990 to 5.234 MHz over the corners, 6.8% and 6.5%
+  inside the limits, so cmp_hi's delay was left as it is. The estimated wire loads of
+  declivity_schematic were replaced by the extracted wiring of each net (ramp to vl 122 fF among
+  them): the schematic gives 4.062 MHz at tt, 3% above the extraction, the comparators' inner wiring
+  being the part that no top-level load can stand for.
+
+## 10. clk low grew from 6.4 to 10.8 ns after extraction
+- Seen: osc at tt on the extracted macro printed clk_low_ns = 10.8 (9.1 to 12.9 ns over the
+  corners), against 6.4 ns on the schematic; the budget is 8 ns.
+- Cause: the reset ends through cmp_lo, whose second stage slews node o2 with its 8 uA source, and
+  the extraction adds about 10 fF to o2 (note 9); the latch and the switch's wiring add little
+  (5 fF from ramp to vl in the latch).
+- State: budget missed, not mended. Max duty is at least 94.03% (ss_lowrc, 125 C) against 92%, and the
+  supply change at most 0.49% against 1.5%. A larger second-stage current in cmp_lo would win it back
+  at a cost in current.
+
+## 11. Layout flow failures met on the way
+- A cell script rerun in the same folder loaded the .mag left there and painted over it: stale wires
+  stayed and DRC reported them. make now starts every cell in an empty folder.
+- A via drawn from a centre given to 1 nm came out 5 nm short (0.255 um) and Magic wrote no cut for
+  it; a net was open in LVS. Centres are snapped to the 5 nm grid before a shape is drawn about them.
+- A via1 painted over a generator's mcon area replaced the mcon's metal1 image and opened the
+  contact; terminals are now left sideways on metal1 before a via1.
+- Two leaves drew different devices under the same generated cell name; in the top, one leaf took
+  the other's device and DRC and LVS failed all over it. Each generated cell is now renamed after its
+  leaf. The renamed cells' .mag files then came out without Magic's scale line, and a top built from
+  them failed DRC inside those cells, so the top reads the leaves from their GDS, which the leaves'
+  own checks passed.
+- A metal3 pad of 0.37 um under a via stack broke the metal3 minimum area; pads are 0.5 um.
