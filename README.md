@@ -6,7 +6,8 @@ declivity-clock is a 4 MHz ratiometric RC sawtooth oscillator, a hard macro on S
 reset). One reference current, set by forcing vref across R1, is mirrored into the timing capacitor and
 into a resistor string whose taps are the thresholds, so the period is C times a resistor times a
 mirror ratio: the supply, the reference voltage and R1 cancel. The circuit is hand-written SPICE on the
-kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1; it is not drawn yet.
+kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and every block and the top are drawn with
+Magic Tcl from the kit's device generators (about 278 x 157 um, 0.044 mm2).
 
 ```
             vref 0.6 V   ibias 2 uA
@@ -31,44 +32,82 @@ kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1; it is not drawn yet.
 
 ## Results
 
-Every figure below is from one run: `.ci/run` in a fresh clone of commit 503ec29 on 2026-12-25
-(`signoff run signoff/declivity.toml`, 3 min 19 s of wall time in all; the same figures as the earlier
-run of cef2b93, whose circuit is the same), on the **schematic**: the
-transistor netlists of osc/ with estimated wire loads. Nothing is drawn yet, so no figure is extracted
-and none comes from a model. "Worst" is the worst value over the corners tt, ss, ff and ss_lowrc
-(those with a temperature span at -40 and 125 C, eight points). Verdict: `SIGNOFF OPEN`, the model's
-row being the one open item of the specification (signoff/pending).
+The extracted figures are from one run: `.ci/run` in a fresh clone of commit 2cfc13d on 2026-12-25
+(`signoff run` on every configuration in signoff/, 15 min 37 s of wall time in all). In that run osc,
+supply, startup and drift simulate signoff's extraction of the drawn top (every block and the top's
+wiring, capacitance only, with the kit inverter of the clk load extracted too), ota_loop and jitter the
+leaves' extractions, and osc_schematic and headroom the schematic (declivity_schematic: the transistor
+netlists of osc/ with wire loads estimated from the extraction). The schematic figures of rows that CI
+runs extracted come from `signoff sim signoff/declivity.toml osc supply startup drift --schematic` with
+the four benches pointed at declivity_schematic (a scratch copy, same commit), and `signoff sim ...
+ota_loop jitter --schematic`. "Worst" is over the corners tt, ss, ff and ss_lowrc, at -40 and 125 C
+where a row asks. Verdict: `SIGNOFF OPEN`, the model's row being the one open item
+(signoff/pending); each drawn cell's own configuration and the top's give `SIGNOFF PASS`.
 
-| row | limit | worst (where) | netlist | bench |
+| row | limit | schematic, worst | extracted, worst (where) | CI view |
 |---|---|---|---|---|
-| freq_typ | 3.8 to 4.2 MHz, tt | 3.934 MHz | schematic | osc |
-| freq_typ_schematic | 3.8 to 4.2 MHz, tt | 3.934 MHz | schematic | osc_schematic |
-| freq_corners | 2.8 to 5.6 MHz | 2.956 (ss, 125 C) to 5.302 MHz (ff, -40 C) | schematic | osc |
-| supply_change | at most 1.5% | 0.271% (ff, -40 C) | schematic | supply |
-| ramp_nonlinearity | at most 2% | 0.867% (tt, -40 C) | schematic | osc |
-| max_duty | at least 92% | 96.24% (ss_lowrc, 125 C) | schematic | osc |
-| freq_sigma | sigma/mean at most 0.015 | 0.0063 (30 samples, tt) | schematic | osc_schematic |
-| supply_current | at most 250 uA, tt | 64.35 uA | schematic | osc |
-| ota_phase_margin | at least 45 deg | 65.4 deg (ss, -40 C) | schematic | ota_loop |
-| startup | 0 stuck starts | 0 of 9 cases at each corner | schematic | startup |
-| model_agreement | at most 2% | not built (pending) | - | model |
-| temp_drift (stretch) | at most 10% | 8.60% (tt) | schematic | drift |
-| period_jitter (stretch) | at most 250 ps rms | 193 ps (tt), an estimate from .noise | schematic | jitter |
-| ramp_valley (project) | 0.15 to 0.25 V | 0.215 to 0.218 V | schematic | osc |
-| ramp_peak (project) | 0.9 to 1.1 V | 1.003 to 1.018 V | schematic | osc |
-| ramp_dip (project) | at most 2 mV | 0.004 mV (tt, -40 C) | schematic | osc |
-| headroom_* (project, six rows) | VDS - VDsat at least 0.1 V | least 0.115 V (OTA tail, ss, -40 C) | schematic | headroom |
+| freq_typ | 3.8 to 4.2 MHz, tt | 4.062 MHz | 3.941 MHz | extracted |
+| freq_typ_schematic | 3.8 to 4.2 MHz, tt | 4.062 MHz | - | schematic |
+| freq_corners | 2.8 to 5.6 MHz | 3.066 to 5.429 MHz | 2.990 (ss, 125 C) to 5.234 MHz (ff, -40 C) | extracted |
+| supply_change | at most 1.5% | 0.273% | 0.495% (ss_lowrc, -40 C) | extracted |
+| ramp_nonlinearity | at most 2% | 0.224% | 0.285% (ss, -40 C) | extracted |
+| max_duty | at least 92% | 96.10% | 94.03% (ss_lowrc, 125 C) | extracted |
+| freq_sigma | sigma/mean at most 0.015 | 0.0072 (30 samples, tt) | - | schematic |
+| supply_current | at most 250 uA, tt | 65.4 uA | 62.6 uA | extracted |
+| ota_phase_margin | at least 45 deg | 62.3 deg (ss, -40 C) | 64.5 deg (ss, -40 C) | leaves extracted |
+| startup | 0 stuck starts | 0 | 0 of 9 cases at each corner | extracted |
+| model_agreement | at most 2% | not built (pending) | not built | - |
+| temp_drift (stretch) | at most 10% | 8.62% | 8.84% (tt) | extracted |
+| period_jitter (stretch) | at most 250 ps rms | 183 ps, an estimate | 97 ps (tt), an estimate from .noise | leaves extracted |
+| ramp_valley (project) | 0.15 to 0.25 V | 0.184 to 0.189 V | 0.185 to 0.190 V | extracted |
+| ramp_peak (project) | 0.9 to 1.1 V | 1.006 to 1.019 V | 1.010 to 1.027 V | extracted |
+| ramp_dip (project) | at most 2 mV | 0 mV | 0 mV | extracted |
+| ramp_dip_schematic (project) | at most 2 mV, tt | 0 mV | - | schematic |
+| ramp_slope (project) | at most 5% | 2.45% (ff, -40 C) | 1.84% (ss_lowrc, -40 C) | extracted |
+| headroom_* (project, six rows) | VDS - VDsat at least 0.1 V | least 0.110 V (OTA tail, ss, -40 C) | - | schematic |
 
-The same run's other figures: clk-low time 5.2 to 7.9 ns (osc; budget 8 ns); vl's bounce during the
-reset 50 to 68 mV (osc; budget 150 mV); OTA loop UGF 1.2 to 2.2 MHz with 47 to 52 dB of loop gain
-(ota_loop); slowest start 1307 ns, from a supply ramp at ss (startup). Outside CI, `make mc300` (300
-mismatch samples each at tt and at ss, schematic, 2026-12-25, on the circuit of cef2b93) gave
-sigma/mean 0.0074 and 0.0085, and no sample that failed to run.
+The same CI run's other figures, extracted: clk-low time 9.1 to 12.9 ns (the 8 ns budget is missed:
+doc/design_notes.md, note 10); vl's bounce during the reset 20 to 27 mV (budget 150 mV); q falls
+0.10 to 0.19 ns after r_n at both supplies, with s_n already high; OTA loop UGF 1.2 to 2.2 MHz with 46
+to 51 dB of loop gain; slowest start 1307 ns, from a supply ramp. The planted faults (a mirror drain
+strip on the wrong leg in dcl_core's layout; clk taken from the latch state qb) are both caught. The
+two jitter estimates differ by a factor of two: the bench printed cmp_hi's noise bandwidth at its trip
+point as 23.6 MHz on the schematic and 2.2 MHz on the extraction, which weights the threshold noise;
+why the extracted comparator's band is ten times narrower has not been looked into. Neither figure
+is a periodic noise analysis.
+
+Outside CI (doc/sweeps.md): `make crossings` (every block's bench at the four crossings, schematic)
+and `make startup-mc` (180 start-up cases on 20 mismatch samples at ss: none stuck) ran on the circuit
+before the layout; `make mc300` on the drawn circuit's schematic.
+
+## Layout
+
+![the macro's layout](doc/layout.png)
+
+| cell | size (um) | arrangement |
+|---|---|---|
+| dcl_core | 137 x 88 | mirror: one row of 16 fingers D D A A B B C C C C B B A A D D (A reference, B capacitor, C string), gates strapped to pg; string: 29 units in one tap ring, a dummy at each end, R4 and R3 at the centre with R2 split around them; C (2 x 2 units, 17.58 um) beside the latch, C_vl (3 x 2 units, 27.3 um) |
+| dcl_ota | 78 x 49 | the pair as a common-centroid quad (A B / B A), R1's 18 units in a row with a dummy at each end, the divider folded in 15 units, MCC beside pg |
+| dcl_cmp_hi | 46 x 24 | pair and loads interdigitated with dummies, degeneration resistors side by side, inverters in a row |
+| dcl_cmp_lo | 46 x 26 | pair (own n-well on tail) and diode loads interdigitated with dummies, inverters in a row |
+| dcl_latch | 37 x 12 | logic in one row of columns, the reset switch at the end that faces C, ramp and vl on 2.2 um metal2 |
+| dcl_bias | 23 x 23 | RIN, the NMOS diode and its copy, the PMOS diode |
+| declivity | 278 x 157 | core at the bottom, the OTA beside its mirror, the latch beside C, the comparators over the string's taps with the bias beside them; vss and vdd rings on metal3 and metal4 |
+
+Every leaf uses li, metal1 and metal2 only (the core adds the MIM layers); the top routes on metal2 to
+metal4. Pins: vref and the supplies on the left and bottom edges, ibias and ramp on the top edge,
+clk on the right edge.
 
 ## Commands
 
-    make          # the macro (bench osc) at the typical corner: prints its figures
-    make test     # the project's own tests, then `signoff run` on every configuration in signoff/
+    make              # the macro (bench osc) at the typical corner: prints its figures
+    make test         # the measurement tests, the GDS of every cell, then `signoff run` on every
+                      # configuration in signoff/
+    make layout       # GDS of every drawn cell into build/layout (never committed)
+    make layout-png   # doc/layout.png from the top's GDS
+    make crossings    # outside CI: every block's bench and osc at the four crossings
+    make startup-mc   # outside CI: the start-up cases on 20 mismatch samples at ss
+    make mc300        # outside CI: osc_schematic on 300 mismatch samples at tt and at ss
 
 `.ci/run` is the CI: it installs what it uses, runs `make test`, prints the open items (signoff/pending)
 and the run's wall time, and fails when a test or a `signoff run` fails. While designing, run one
@@ -77,20 +116,23 @@ bench at one corner: `signoff sim signoff/declivity.toml BENCH --corner tt`.
 ## Tools
 
 - `signoff`, the project's sign-off command (`signoff help`): it simulates every bench at every corner
-  and holds each figure to the specification's limits. Only a last line of `SIGNOFF PASS` is signed
-  off; `SIGNOFF OPEN` means that what failed is on the pending list (signoff/pending).
+  and holds each figure to the specification's limits; for a drawn cell it runs DRC (KLayout and
+  Magic), LVS (Magic and Netgen) and extraction. Only a last line of `SIGNOFF PASS` is signed off;
+  `SIGNOFF OPEN` means that what failed is on the pending list (signoff/pending).
 - ngspice (45) with the SKY130 kit under $PDK_ROOT (sky130A: sky130_fd_pr devices, and
   sky130_fd_sc_hd's inverter as the clk load).
+- Magic (8.3) with the kit's device generators, for the layout scripts; KLayout's Python (in
+  $PYTHON_EXE) for the layout picture.
 - tclsh (8.6) for the measurement tests (tests/meas_test.tcl), make, bash.
-- Later: Magic and Netgen (layout, extraction, LVS), Icarus Verilog (the real-number model).
+- Later: Icarus Verilog (the real-number model).
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| osc/ | the circuit: one block a file (dcl_bias, dcl_ota, dcl_core, dcl_cmp_hi, dcl_cmp_lo, dcl_latch), the top declivity with estimated wire loads, and declivity_schematic |
-| benches/ | ngspice decks: osc, osc_schematic, supply, startup, ota_loop, drift, jitter, headroom; blocks/ holds each comparator's and the latch's own bench |
-| signoff/ | declivity.toml (kind models), declivity.limits.toml (the specification's corners and limits, an equal copy of the locked file), pending (open items) |
-| tests/ | meas_test.tcl: known-answer tests of the benches' measurements; cases/ holds its cases and the stand-in fixture |
-| docs/ | review.md (the design review's findings and their state), design-notes.md (each design failure, cause and fix) |
-| doc/ | design_review.rst (cases of the second review of the plan that held) |
+| osc/ | the circuit: one block a file (dcl_bias, dcl_ota, dcl_core, dcl_cmp_hi, dcl_cmp_lo, dcl_latch), the top declivity (the layout's LVS reference) and declivity_schematic (the same wiring with estimated wire loads) |
+| layout/ | one Magic Tcl script a cell, lib.tcl (placing and wiring procedures), png.py (the picture) |
+| benches/ | ngspice decks: osc, osc_schematic, osc_leaves (a drawn leaf's own row), supply, startup, ota_loop, drift, jitter, headroom; blocks/ holds each comparator's and the latch's own bench; sweeps.toml configures the sweeps outside CI |
+| signoff/ | declivity.toml (kind models), declivity.limits.toml (an equal copy of the locked file), one kind-analog configuration for each drawn cell (dcl_*.toml, declivity_top.toml), pending (open items) |
+| tests/ | meas_test.tcl: known-answer tests of the benches' measurements; cases/ holds its cases and the stand-in fixture; faults/ the planted faults |
+| doc/ | design_notes.md (each design failure, cause and fix), design_review.rst (every review finding and its state), sweeps.md (crossings, start-up on mismatch, mc300), layout.png |
