@@ -215,46 +215,17 @@ set yb [expr {$yi - 0.3}]
 dl::wire metal1 0.29 [dl::cx $tn2] [lindex $tn2 1] [dl::cx $tn2] $yb [dl::cx $tn3] $yb [dl::cx $tn3] [lindex $tn3 1]
 dl::wire metal1 0.29 $xs5 $yb $xs5 $yvssl
 foreach t [list $tp1 $tp2 $tp3] { dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd }
-# sources to the rings
-dl::totap [lindex [dl::term n1 sd] 0] $tn1
-dl::totap [lindex [dl::term p1 sd] 1] $tp1
-dl::totap [lindex [dl::term p2 sd] 0] $tp2
-dl::totap [lindex [dl::term n2 sd] 1] $tn2
-dl::totap [lindex [dl::term n3 sd] 0] $tn3
-dl::totap [lindex [dl::term p3 sd] 1] $tp3
-# outputs and inputs; the via on each gate bridge sits between its two devices
-foreach {n p dn dp} {n1 p1 1 0 p2 n2 1 0 n3 p3 1 0} {
-    set a [lindex [dl::term $n sd] $dn]; set b [lindex [dl::term $p sd] $dp]
-    dl::wire metal1 0.23 [dl::cx $a] [lindex $a 3] [dl::cx $a] $ydrain [dl::cx $b] $ydrain [dl::cx $b] [lindex $b 3]
-    set ga [lindex [dl::term $n gb] 0]; set gb [lindex [dl::term $p gb] 0]
-    set y1 [expr {min([lindex $ga 1], [lindex $gb 1])}]
-    set y2 [expr {max([lindex $ga 3], [lindex $gb 3])}]
-    dl::rect metal1 [lindex $ga 0] $y1 [lindex $gb 2] $y2
-    lappend xin [expr {([lindex [dl::term $n bbox] 2] + [lindex [dl::term $p bbox] 0]) / 2.0}]
-    set ygate [expr {($y1 + $y2) / 2.0}]
-}
-# the first one sits over the sink's y strip, so that y comes straight up to it
-set xin [lreplace [lsort -real $xin] 0 0 [dl::cx [lindex [dl::term sink sd] 2]]]
-foreach x $xin { dl::via via1 $x $ygate }
-# I1 from y; I1 -> I2 and I2 -> I3 down over the driving inverter and along below the row
+# outputs and inputs; the first input sits over the sink's y strip, so that y comes straight up to it
+lassign [dl::inverters [list $tn1 $tp1 $tp2 $tn2 $tn3 $tp3] $ydrain $ylow $wm2 \
+    [dl::cx [lindex [dl::term sink sd] 2]]] xin ygate
 dl::wire metal2 $wm2 [lindex $xin 0] $ygate [lindex $xin 0] $yy
-set d1 [expr {[dl::cx [lindex [dl::term p1 sd] 0]] + 0.25}]
-set d2 [expr {[dl::cx [lindex [dl::term n2 sd] 0]] - 0.45}]
-set d3 [lindex $xin 2]
-foreach d [list $d1 $d2] {
-    dl::rect metal1 [expr {$d - 0.16}] [expr {$ydrain - 0.115}] [expr {$d + 0.16}] [expr {$ydrain + 0.115}]
-    dl::via via1 $d $ydrain
-}
-dl::via via1 $d3 $ydrain
-dl::wire metal2 $wm2 $d1 $ydrain $d1 $ylow [lindex $xin 1] $ylow [lindex $xin 1] $ygate
-dl::wire metal2 $wm2 $d2 $ydrain $d2 $ylow [lindex $xin 2] $ylow [lindex $xin 2] $ygate
 
 # Y: MP5's drains, the sink's drains and the first inverter
 dl::wire metal2 $wm2 $xyv $yy [dl::cx [lindex [dl::term sink sd] 2]] $yy
 
 # PORTS
 set h 0.16
-dl::wire metal2 $wm2 $d3 $ydrain $xr2 $ydrain
+dl::wire metal2 $wm2 [lindex $xin 2] $ydrain $xr2 $ydrain
 dl::pin vss metal1 $xl [expr {$yvss - 0.4}] [expr {$xl + 0.8}] [expr {$yvss + 0.4}]
 dl::pin vdd metal1 $xl [expr {$yvdd - 0.4}] [expr {$xl + 0.8}] [expr {$yvdd + 0.4}]
 dl::pin inp metal2 $xl [expr {$yinp - $h}] [expr {$xl + 0.6}] [expr {$yinp + $h}]

@@ -194,45 +194,16 @@ foreach t [list $tp1 $tp2 $tp3] {
     dl::via via1 [dl::cx $t] $yvddl
 }
 dl::wire metal2 $wm2 [dl::cx $tap(ms)] $yvddl [dl::cx $tp3] $yvddl
-# sources to the rings
-dl::totap [lindex [dl::term n1 sd] 0] $tn1
-dl::totap [lindex [dl::term p1 sd] 1] $tp1
-dl::totap [lindex [dl::term p2 sd] 0] $tp2
-dl::totap [lindex [dl::term n2 sd] 1] $tn2
-dl::totap [lindex [dl::term n3 sd] 0] $tn3
-dl::totap [lindex [dl::term p3 sd] 1] $tp3
-# outputs and inputs; the via on each gate bridge sits between its two devices
-set xin {}
-foreach {n p dn dp} {n1 p1 1 0 p2 n2 1 0 n3 p3 1 0} {
-    set a [lindex [dl::term $n sd] $dn]; set b [lindex [dl::term $p sd] $dp]
-    dl::wire metal1 0.23 [dl::cx $a] [lindex $a 3] [dl::cx $a] $ydrain [dl::cx $b] $ydrain [dl::cx $b] [lindex $b 3]
-    set ga [lindex [dl::term $n gb] 0]; set gb [lindex [dl::term $p gb] 0]
-    set y1 [expr {min([lindex $ga 1], [lindex $gb 1])}]
-    set y2 [expr {max([lindex $ga 3], [lindex $gb 3])}]
-    dl::rect metal1 [lindex $ga 0] $y1 [lindex $gb 2] $y2
-    lappend xin [expr {([lindex [dl::term $n bbox] 2] + [lindex [dl::term $p bbox] 0]) / 2.0}]
-    set ygate [expr {($y1 + $y2) / 2.0}]
-}
-foreach x $xin { dl::via via1 $x $ygate }
-# I1 from o2; I1 -> I2 and I2 -> I3 down over the driving inverter and along below the row
+# outputs and inputs
+lassign [dl::inverters [list $tn1 $tp1 $tp2 $tn2 $tn3 $tp3] $ydrain $ylow $wm2] xin ygate
 dl::wire metal2 $wm2 [lindex $xin 0] $ygate [lindex $xin 0] $yo2
-set d1 [expr {[dl::cx [lindex [dl::term p1 sd] 0]] + 0.25}]
-set d2 [expr {[dl::cx [lindex [dl::term n2 sd] 0]] - 0.45}]
-set d3 [lindex $xin 2]
-foreach d [list $d1 $d2] {
-    dl::rect metal1 [expr {$d - 0.16}] [expr {$ydrain - 0.115}] [expr {$d + 0.16}] [expr {$ydrain + 0.115}]
-    dl::via via1 $d $ydrain
-}
-dl::via via1 $d3 $ydrain
-dl::wire metal2 $wm2 $d1 $ydrain $d1 $ylow [lindex $xin 1] $ylow [lindex $xin 1] $ygate
-dl::wire metal2 $wm2 $d2 $ydrain $d2 $ylow [lindex $xin 2] $ylow [lindex $xin 2] $ygate
 
 # O2: the source's drains, MN5/6's drains and the first inverter
 dl::wire metal2 $wm2 [dl::cx [lindex [dl::term mn sd] 1]] $yo2 [lindex $xin 0] $yo2
 
 # PORTS
 set h 0.16
-dl::wire metal2 $wm2 $d3 $ydrain $xr2 $ydrain
+dl::wire metal2 $wm2 [lindex $xin 2] $ydrain $xr2 $ydrain
 dl::pin vss metal1 $xl [expr {$yvss - 0.4}] [expr {$xl + 0.8}] [expr {$yvss + 0.4}]
 dl::pin vdd metal1 $xl [expr {$yvdd - 0.4}] [expr {$xl + 0.8}] [expr {$yvdd + 0.4}]
 dl::pin inp metal2 $xl [expr {$yinp - $h}] [expr {$xl + 0.6}] [expr {$yinp + $h}]

@@ -308,6 +308,41 @@ proc dl::chain {inst first last side} {
     }
 }
 
+# three inverters in a row, instances n1 p1 p2 n2 n3 p3, mirrored pairwise so that like devices face
+# each other, gate contacts below: sources to the ring taps given (in that order), each output's two
+# strips joined above the row at ydrain, each pair's gates bridged below it, the second and third
+# inputs fed from the outputs before them on metal2 through ylow. The first input's via sits at x1 if
+# given. Returns the three input vias' x and their y.
+proc dl::inverters {taps ydrain ylow wm2 {x1 ""}} {
+    foreach inst {n1 p1 p2 n2 n3 p3} k {0 1 0 1 0 1} t $taps {
+        dl::totap [lindex [dl::term $inst sd] $k] $t
+    }
+    set xin {}
+    foreach {n p dn dp} {n1 p1 1 0 p2 n2 1 0 n3 p3 1 0} {
+        set a [lindex [dl::term $n sd] $dn]; set b [lindex [dl::term $p sd] $dp]
+        dl::wire metal1 0.23 [dl::cx $a] [lindex $a 3] [dl::cx $a] $ydrain [dl::cx $b] $ydrain [dl::cx $b] [lindex $b 3]
+        set ga [lindex [dl::term $n gb] 0]; set gb [lindex [dl::term $p gb] 0]
+        set y1 [expr {min([lindex $ga 1], [lindex $gb 1])}]
+        set y2 [expr {max([lindex $ga 3], [lindex $gb 3])}]
+        dl::rect metal1 [lindex $ga 0] $y1 [lindex $gb 2] $y2
+        lappend xin [expr {([lindex [dl::term $n bbox] 2] + [lindex [dl::term $p bbox] 0]) / 2.0}]
+        set ygate [expr {($y1 + $y2) / 2.0}]
+    }
+    set xin [lsort -real $xin]
+    if {$x1 ne ""} { set xin [lreplace $xin 0 0 $x1] }
+    foreach x $xin { dl::via via1 $x $ygate }
+    set d1 [expr {[dl::cx [lindex [dl::term p1 sd] 0]] + 0.25}]
+    set d2 [expr {[dl::cx [lindex [dl::term n2 sd] 0]] - 0.45}]
+    foreach d [list $d1 $d2] {
+        dl::rect metal1 [expr {$d - 0.16}] [expr {$ydrain - 0.115}] [expr {$d + 0.16}] [expr {$ydrain + 0.115}]
+        dl::via via1 $d $ydrain
+    }
+    dl::via via1 [lindex $xin 2] $ydrain
+    dl::wire metal2 $wm2 $d1 $ydrain $d1 $ylow [lindex $xin 1] $ylow [lindex $xin 1] $ygate
+    dl::wire metal2 $wm2 $d2 $ydrain $d2 $ylow [lindex $xin 2] $ylow [lindex $xin 2] $ygate
+    return [list $xin $ygate]
+}
+
 # join a device's gate contacts (gt or gb) by a metal1 bar of their own height
 proc dl::strap {inst which} {
     set bars [dl::term $inst $which]
