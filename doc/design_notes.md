@@ -79,7 +79,7 @@ BENCH --corner C` unless a note says otherwise.
   96.84% at ss_lowrc (96.40 before), nonlinearity up from 0.78% to 0.89% at worst (the wider pair's gate
   on the ramp), still under the 1% budget.
 
-## 7. C_vl is larger than the plan's, and R3 C_vl is 30 ns, not 6 ns
+## 7. C_vl is larger than the plan's, and R3 C_vl is 30 ns, not 6 ns (since 9.1 pF and 90 ns: note 8)
 - Seen: the plan asked for about 0.5 pF (bounce up to 0.15 V, R3 C_vl <= 6 ns). With 0.5 pF the
   bounce would reach 0.15 V and lift cmp_lo's input range to its edge (note 6).
 - Choice: C_vl = 3.0 pF (4 MIM units): the bounce is 51 to 69 mV over corners (block bench cmp_lo; osc
