@@ -54,8 +54,10 @@ jitter: period jitter of the macro, AN ESTIMATE from .op and .noise (not a perio
 *     of a 10 fF node over a 10 V/ns edge is below 0.1 ps a gate);
 *   - the kit's res_high_po has thermal noise only (no flicker term in its model).
 *
-* The circuit: the macro's blocks wired as osc/declivity.spice wires them, with its estimated wire
-* loads, in benches/fixture.spice (keep this list in step with declivity.spice). vl must be a node of
+* The circuit: the macro's blocks wired as osc/declivity.spice wires them, with small wire loads for
+* the top's own routing, in benches/fixture.spice (keep the wiring in step with declivity.spice; the
+* leaves come extracted in CI, their own wiring with them, so the loads are not those of
+* declivity_schematic, which hold the leaves' wiring too). vl must be a node of
 * the bench (the ramp is held relative to it), so the blocks are instantiated one by one. The latch is
 * the real one, held in reset (its r_n pin at 0: switch off, clk high, the charging state); cmp_lo's
 * output r_n is loaded by copies of the latch's r_n gates instead. A second copy of cmp_hi (with its
@@ -75,7 +77,7 @@ jitter: period jitter of the macro, AN ESTIMATE from .op and .noise (not a perio
 
 .include benches/fixture.spice
 
-* ---------------- the macro, block by block (as osc/declivity.spice)
+* ---------------- the macro, block by block (as osc/declivity.spice), and the top's wire loads
 Xbias  vdd 0 ibias nb pb            dcl_bias
 Xota   vdd 0 vref rtop pb pg        dcl_ota
 Xcore  vdd 0 pg rtop ramp vh vlt vl dcl_core

@@ -73,9 +73,10 @@ XR3_1  vl   r3_1  vss sky130_fd_pr__res_high_po_1p41 l=13.25
 XR3_2  r3_1 r3_2  vss sky130_fd_pr__res_high_po_1p41 l=13.25
 XR3_3  r3_2 vss   vss sky130_fd_pr__res_high_po_1p41 l=13.25
 
-* --- Timing capacitor C, ramp to vl: 4 MIM units of 18.45 x 18.45 um (0.69 pF each, 2.8 pF at 2.0 fF/um2).
+* --- Timing capacitor C, ramp to vl: 4 MIM units of 17.58 x 17.58 um (0.63 pF each, 2.5 pF at 2.0 fF/um2).
 * With the ramp node's own capacitance to vss (about 0.24 pF: drains, gates, wire, port load),
-* T = C (R2 + R4) k_S / k_C + t_d; the side of 18.45 um was set by osc at tt to centre the frequency in 3.92 to 3.95 MHz (3.934 MHz, schematic).
+* T = C (R2 + R4) k_S / k_C + t_d. The side is set on the extracted macro, whose top-plate metal adds
+* about 5% to C: osc at tt gave 3.941 MHz there (centre 3.92 to 3.96 MHz) and 4.062 MHz on the schematic.
 * Top plate (c0) on ramp, bottom plate (metal3, the larger parasitic to substrate) on vl.
 XC1 ramp vl sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58
 XC2 ramp vl sky130_fd_pr__cap_mim_m3_1 w=17.58 l=17.58

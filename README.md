@@ -7,7 +7,7 @@ reset). One reference current, set by forcing vref across R1, is mirrored into t
 into a resistor string whose taps are the thresholds, so the period is C times a resistor times a
 mirror ratio: the supply, the reference voltage and R1 cancel. The circuit is hand-written SPICE on the
 kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and every block and the top are drawn with
-Magic Tcl from the kit's device generators (about 278 x 157 um, 0.044 mm2).
+Magic Tcl from the kit's device generators (280 x 156 um, 0.044 mm2).
 
 ```
             vref 0.6 V   ibias 2 uA
@@ -92,7 +92,7 @@ before the layout; `make mc300` on the drawn circuit's schematic.
 | dcl_cmp_lo | 46 x 26 | pair (own n-well on tail) and diode loads interdigitated with dummies, inverters in a row |
 | dcl_latch | 37 x 12 | logic in one row of columns, the reset switch at the end that faces C, ramp and vl on 2.2 um metal2 |
 | dcl_bias | 23 x 23 | RIN, the NMOS diode and its copy, the PMOS diode |
-| declivity | 278 x 157 | core at the bottom, the OTA beside its mirror, the latch beside C, the comparators over the string's taps with the bias beside them; vss and vdd rings on metal3 and metal4 |
+| declivity | 280 x 156 | core at the bottom, the OTA beside its mirror, the latch beside C, the comparators over the string's taps with the bias beside them; vss and vdd rings on metal3 and metal4 |
 
 Every leaf uses li, metal1 and metal2 only (the core adds the MIM layers); the top routes on metal2 to
 metal4. Pins: vref and the supplies on the left and bottom edges, ibias and ramp on the top edge,
