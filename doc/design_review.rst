@@ -54,8 +54,8 @@ as `.ci/run` makes it, on commit listed in the README's results; its rows run on
      - vlt - vl = 65 mV (R4 of 2 units against R3 of 3).
      - `make mc300` (osc_schematic, 300 samples at tt and at ss); `make startup-mc` (20 samples at
        ss); block bench cmp_lo prints the window margin.
-     - shown: no hang in 300 samples at tt and 300 at ss, nor in 180 start-up cases on mismatch
-       (doc/sweeps.md); window margin 62.7 to 66.0 mV over the crossings.
+     - shown: no hang in 300 samples at tt and 300 at ss (schematic of the drawn circuit), nor in 180
+       start-up cases on mismatch (doc/sweeps.md); window margin 62.7 to 66.0 mV over the crossings.
    * - R5
      - The corners paired slow transistors only with slow passives, so max duty and supply change
        never met their worst case.

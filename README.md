@@ -78,7 +78,8 @@ is a periodic noise analysis.
 
 Outside CI (doc/sweeps.md): `make crossings` (every block's bench at the four crossings, schematic)
 and `make startup-mc` (180 start-up cases on 20 mismatch samples at ss: none stuck) ran on the circuit
-before the layout; `make mc300` on the drawn circuit's schematic.
+before the layout; `make mc300` on the drawn circuit's schematic (300 samples at tt and 300 at ss, all
+running whole periods, sigma/mean 0.0077 and 0.0090).
 
 ## Layout
 

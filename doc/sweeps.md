@@ -53,3 +53,20 @@ C_vl = 9.1 pF, before the layout: no stuck start in any of the 180 cases, nor in
 nominal run. The start time (to the end of the second full cycle) was 603 to 987 ns over the eight
 forced-state cases and 1101 to 1215 ns after the supply ramp (2 us rise), against the bench's 3 us
 time-out. No case showed the reset hang that review R4 feared.
+
+## Mismatch at 300 samples
+
+`make mc300` runs osc_schematic (declivity_schematic: the schematics with the wire loads estimated from
+the extraction) on 300 fixed-seed mismatch samples at tt and at ss (1.62 V, -40 C, R and C high), for
+the reset window that cmp_lo's offset must stay inside (review R4). Run of 2026-12-25 on the drawn
+circuit (C of 17.58 um units, C_vl 9.1 pF), schematic; the ss half was rerun on its own with seven
+parallel runs after the first attempt was stopped, the samples being the same fixed seeds:
+
+| corner | sigma/mean of frequency | frequency (MHz) | clk low (ns) | max duty (%) | samples that ran whole periods |
+|---|---|---|---|---|---|
+| tt | 0.0077 | 3.962 to 4.169 | 5.15 to 8.25 | 96.67 to 97.92 | 300 of 300 |
+| ss | 0.0090 | 3.239 to 3.439 | 5.52 to 8.32 | 97.24 to 98.17 | 300 of 300 |
+
+No sample hung in reset. The clk-low budget of 8 ns is exceeded in the tail of the spread (8.25 and
+8.32 ns), as in the first cut; max duty stays far above 92%. The frequency's spread is under the
+1.5% limit with margin at both corners.
