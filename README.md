@@ -32,8 +32,8 @@ Magic Tcl from the kit's device generators (280 x 156 um, 0.044 mm2).
 
 ## Results
 
-The extracted figures are from one run: `.ci/run` in a fresh clone of commit 2cfc13d on 2026-12-25
-(`signoff run` on every configuration in signoff/, 15 min 37 s of wall time in all). In that run osc,
+The extracted figures are from one run: `.ci/run` in a fresh clone of commit 89b34a4 on 2026-12-25
+(`signoff run` on every configuration in signoff/, 15 min 57 s of wall time in all; the same figures as the earlier run of 2cfc13d, whose circuit and layout are the same). In that run osc,
 supply, startup and drift simulate signoff's extraction of the drawn top (every block and the top's
 wiring, capacitance only, with the kit inverter of the clk load extracted too), ota_loop and jitter the
 leaves' extractions, and osc_schematic and headroom the schematic (declivity_schematic: the transistor
