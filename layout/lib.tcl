@@ -1,6 +1,4 @@
-# Placing and wiring procedures shared by the cell scripts. Coordinates are in um; Magic's internal
-# grid is 5 nm (200 units per um). Devices come from the kit's generators (sky130A.tcl); each distinct
-# device is one generated cell, instanced as often as the circuit needs it.
+# Coordinates are in um; Magic's internal grid is 5 nm (200 units per um).
 
 namespace eval dl {
     variable defs        ;# generator and parameters -> generated cell

@@ -1,4 +1,3 @@
-# The macro's layout as a small PNG for the datasheet: python3 layout/png.py GDS PNG
 import os
 import sys
 
