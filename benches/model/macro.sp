@@ -1,0 +1,20 @@
+model_macro: the macro in its fixture, its period over four whole cycles after settling
+.include benches/fixture.spice
+Xdut vdd 0 vref ibias ramp clk declivity
+.ic v(ramp)=0.2
+.csparam vhalf={vdd/2}
+
+.control
+save v(clk)
+tran 0.1n 2u
+let vm = vhalf
+set vm = "$&vm"
+meas tran tr2 when v(clk)=$vm rise=2
+meas tran tr6 when v(clk)=$vm rise=6
+meas tran tf2 when v(clk)=$vm fall=1 from=$&tr2
+let period_ns = 1e9*(tr6 - tr2)/4
+let duty_pct = 100*(tf2 - tr2)/(period_ns*1e-9)
+echo "period_ns = $&period_ns"
+echo "duty_pct = $&duty_pct"
+.endc
+.end
