@@ -16,7 +16,7 @@ MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LEAVES := $(basename $(notdir $(filter-out layout/lib.tcl layout/declivity.tcl,$(wildcard layout/*.tcl))))
 CELLS := $(LEAVES) $(if $(wildcard layout/declivity.tcl),declivity)
 
-.PHONY: all osc test meas-test signoff mc300 layout layout-png crossings startup-mc
+.PHONY: all osc test meas-test model-test record signoff mc300 layout layout-png crossings startup-mc
 
 all: osc
 
@@ -25,6 +25,21 @@ osc:
 
 meas-test:
 	tclsh tests/meas_test.tcl build/tests
+
+# the model's testbench in Icarus, and the model bench's procedures and measurements
+model-test:
+	@mkdir -p build/tests
+	iverilog -g2012 -o build/tests/model_tb.vvp tests/model_tb_pkg.sv model/declivity.sv tests/model_tb.sv
+	vvp -n build/tests/model_tb.vvp | tee build/tests/model_tb.log
+	@tail -2 build/tests/model_tb.log | grep -q '^model_tb: PASS' || { echo "model-test: no PASS"; exit 1; }
+	tclsh tests/model_bench_test.tcl
+	tclsh tests/model_blocks_test.tcl build/tests
+
+# (outside CI) 10,000 periods of the model at the tt parameters with the jitter estimate
+record:
+	@rm -rf build/record
+	$(SIGNOFF) sim signoff/declivity.toml model jitter --corner tt -j 2 --out build/record
+	tclsh model/record.tcl build/record doc
 
 # every configuration runs, and the target fails if any of them failed
 signoff:
@@ -51,7 +66,7 @@ PYTHON_EXE ?= python3
 layout-png: build/layout/declivity.gds
 	$(PYTHON_EXE) layout/png.py $< doc/layout.png
 
-test: meas-test layout signoff
+test: meas-test model-test layout signoff
 
 # the crossings, each at its own temperature: slow and cold; fast and hot at low supply; slow
 # transistors against low passives; fast transistors against high passives, cold
