@@ -56,7 +56,7 @@ if {[catch {
     set fd [open $run/hist.gp w]
     puts $fd "set terminal pngcairo size 640,400 font ',10'
 set output '$doc/plot_period_hist.png'
-set title 'Model, tt parameters, 10,000 periods, jitter estimate $jitter ps rms'
+set title 'Model, tt parameters, 10,000 periods, jitter estimate [format %.1f $jitter] ps rms'
 set xlabel 'period (ns)'
 set ylabel 'periods in 20 ps bin'
 set style fill solid 0.6
