@@ -16,7 +16,7 @@ MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LEAVES := $(basename $(notdir $(filter-out layout/lib.tcl layout/declivity.tcl,$(wildcard layout/*.tcl))))
 CELLS := $(LEAVES) $(if $(wildcard layout/declivity.tcl),declivity)
 
-.PHONY: all osc test meas-test model-test record signoff mc300 layout layout-png crossings startup-mc
+.PHONY: all osc test meas-test model-test record signoff mc300 layout layout-png plots crossings startup-mc
 
 all: osc
 
@@ -65,6 +65,32 @@ build/layout/declivity.gds: $(LEAVES:%=build/layout/%.gds)
 PYTHON_EXE ?= python3
 layout-png: build/layout/declivity.gds
 	$(PYTHON_EXE) layout/png.py $< doc/layout.png
+
+# the datasheet's plots (outside CI; committed: doc/plot_*.png), on the extracted macro: the waveform at
+# tt, frequency against temperature at the four corners, and against supply at tt, ss and ff, each at its
+# corner's own temperature. Away from tt the sweeps miss freq_typ and signoff sim exits 1, so a run counts
+# by its last line, and benches/plots.tcl fails on any point that is missing.
+PLOT_SIM := $(SIGNOFF) sim benches/plots.toml
+PLOT_SUPPLY := tt:27 ss:-40 ff:125
+plots: build/layout/declivity.gds
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot not found"; exit 1; }
+	@mkdir -p build/plots
+	@echo "== plots: waveform at tt"; \
+	$(PLOT_SIM) plot_wave --corner tt -j 2 --out build/plots/wave > build/plots/wave.log 2>&1; \
+	echo "== plots: temperature at tt, ss, ff, ss_lowrc"; \
+	$(PLOT_SIM) osc --corner tt,ss,ff,ss_lowrc --at temp=-40,0,27,85,125 -j 2 --out build/plots/temp \
+	  > build/plots/temp.log 2>&1; \
+	for c in $(PLOT_SUPPLY); do \
+	  corner=$${c%%:*}; temp=$${c##*:}; \
+	  echo "== plots: supply at $$corner, $$temp C"; \
+	  $(PLOT_SIM) osc --corner $$corner --at temp=$$temp --at vdd=1.62,1.71,1.80,1.89,1.98 -j 2 \
+	    --out build/plots/supply_$$corner > build/plots/supply_$$corner.log 2>&1; \
+	done; \
+	for run in wave temp supply_tt supply_ss supply_ff; do \
+	  tail -1 build/plots/$$run.log | grep -q '^Not a sign-off' \
+	    || { tail -5 build/plots/$$run.log; echo "plots: the $$run run did not end"; exit 1; }; \
+	done
+	tclsh benches/plots.tcl build/plots doc
 
 test: meas-test model-test layout signoff
 
