@@ -1,74 +1,27 @@
 headroom: least VDS - VDsat of each analog block of declivity's schematic, at the operating points where each is tightest
-* The oscillator has no DC state, so the bench holds the ramp and takes one .op per point. For each
-* block it prints the least VDS - VDsat (volts; ngspice gives both type-normalised, so the same
-* expression holds for pfet: VSD - |VDsat|; a reversed device comes out negative) over the devices
-* that must stay saturated for the block to work, and over the points where the block is judged:
-*   headroom_bias_v     dcl_bias: NMOS diode MN0, its copy MN1 (drain pb: the one that is tight), PMOS
-*                       diode MP0. RIN is a resistor. All points.
-*   headroom_ota_v      dcl_ota: tail MT, diode-side pair MP1A/B, output-side pair MP2A/B, diode load
-*                       MN1, output load MN2. MCC is the compensation capacitor (a MOS used as a capacitor,
-*                       gate pg, all terminals else at vdd: no current), RD and R1 are resistors. All points.
-*   headroom_ota_out_v  the output side alone (MP2A/B, MN2): how far pg can move at either end.
-*   headroom_core_v     dcl_core: reference leg MA1-4 (drain rtop), capacitor leg MB1-4 (drain ramp),
-*                       string leg MC1-4 (drain vh). Dummies MD1/2 are off (gate at vdd). Points 1 to 4:
-*                       the capacitor leg is tightest at point 1 (the ramp's top).
-*   headroom_cmp_hi_v   dcl_cmp_hi: tail MT, pair MN1/MN2, loads MP3 (diode) and MP4 (mirror), second-stage
-*                       sink MN6. Left out: MP5, the second stage's gain device (its drain is the output
-*                       that swings rail to rail), the three inverters (logic), the degeneration resistors.
-*                       Judged at its trip point (point 2) alone: at any other ramp the pair is steered
-*                       and the mirror load or the second stage leaves saturation by design.
-*   headroom_cmp_lo_v   dcl_cmp_lo: tail MT1-4, pair MP1/MP2, diode loads MN1/MN2, second-stage source
-*                       MS1-4. Left out: MN5/MN6 (the second stage's gain devices) and the inverters.
-*                       Judged at points 3 to 5, the reset's end: the pair near its trip point.
-* Also printed, for information: headroom_cmp_hi_top_v (cmp_hi's set at point 1, past its trip),
-* headroom_core_bounce_v (the mirror bank at point 5, vh lifted with vl), pg_v, fb_v, rtop_v, vh_v, vl_v,
-* vlt_v (point 1), trip_hi_mv (ramp - vh where cmp_hi's y crosses vdd/2), trip_lo_mv and
-* trip_lo_bounce_mv (ramp - vlt where cmp_lo's o2 crosses vdd/2, at points 3 and 5), vl_lift_v (the lift
-* of vl at point 5), servo_err_max_mv (the OTA's |fb - vref/3|, largest over the points) and
-* ops_converged (the number of operating points that converged: 5).
-* Lines "limiting device of FIGURE: ..." name the device that sets each figure, its point, its VDS and
-* its VDsat (text lines: no " = " in them, so they are not figures).
-*
-* Points (ramp set by Vhold, from vl to the ramp through 10 ohm):
-*   1 top        ramp = vh + 20 mV: the capacitor leg at the ramp's top (with the comparator's overshoot)
-*   2 hi_trip    ramp at cmp_hi's static trip: a bisection of .op finds where its second-stage output y
-*                crosses vdd/2 (13 steps over vh +- 30 mV)
-*   3 lo_trip    ramp at cmp_lo's static trip: the same on its second-stage output o2 (vlt +- 40 mV)
-*   4 lo_vl015   ramp = vl + 0.15 V, the top of cmp_lo's input range with the reset's bounce (pair
-*                steered: its inn side at vlt carries the tail)
-*   5 lo_bounce  vl lifted 0.15 V (the bounce budget) by a current into vl, vlt and vh riding on it,
-*                ramp at cmp_lo's trip again: the pair's common mode at its highest
-*
-* How the oscillator is held still (the reasons, since each touches a net inside the macro):
-* - The ramp is held from vl, not from ground: in the oscillator the capacitor leg's current flows
-*   through C into vl and on through R3, so VL = (I_S + I_C) R3. Held from ground, I_C would leave
-*   through the source, and vl, vlt and vh would all sit I_C R3 (about 0.1 V) low, every headroom of
-*   the core and the comparators looking 0.1 V better than it is.
-* - r_n (cmp_lo to the latch) is held at 0 V: the reset-dominant latch then keeps the reset switch off.
-*   Left alone, with the ramp held above vh the latch sets, the switch shorts the ramp to vl, and the
-*   held ramp drags vl (or a mid-rail latch leaves the switch half on). The latch, its switch and the
-*   inverters are logic and are not judged here; cmp_lo's last inverter drives into the source (a few
-*   hundred uA, 0.4 mV across the fixture's 1 ohm of supply network).
-* - Ilift (0 A except at point 5) pushes current into vl to lift it by the bounce.
-* Convergence: transient op is turned off (optran with zero times), so an .op that fails is an ngspice
-* error and voids the run; each .op also sets Vtag to its point's number and the bench checks that the
-* plot it reads carries that number, and that the current held at the ramp equals the capacitor leg's
-* (Kirchhoff at the ramp), and quits with status 1 if not.
 .include benches/fixture.spice
 Xdut vdd 0 vref ibias ramp clk declivity_schematic
+
+* RAMP HELD FROM VL
+* The ramp is held from vl, not from ground: from ground, I_C would leave through the source and vl,
+* vlt and vh would sit I_C R3 (about 0.1 V) low, every headroom looking 0.1 V better than it is.
 Vhold hold xdut.vl dc 0.8
 Rhold hold ramp 10
+* r_n held low keeps the reset-dominant latch reset and the switch off, else it sets and drags vl.
 Vrn xdut.r_n 0 dc 0
+* lifts vl by the bounce budget at point 5
 Ilift 0 xdut.vl dc 0
+* each .op tags its plot with its point number
 Vtag tag 0 dc 0
 Rtag tag 0 1k
 .csparam vhalf={vdd/2}
 .control
+* no transient op: an .op that fails must void the run
 optran 1 1 1 0 0 0
 save v(tag) v(ramp) v(vdd) v(xdut.vh) v(xdut.vl) v(xdut.vlt) v(xdut.pg) v(xdut.rtop) v(xdut.xota.fb) v(xdut.xota.vthrd) v(xdut.xhi.y) v(xdut.xlo.o2) v(xdut.xlatch.gsw) i(vhold)
 let vm = vhalf
 set vm = "$&vm"
-* running minima and their devices, kept as variables (a vector would stay behind in its plot)
+* running minima and their devices as variables: a vector would stay behind in its plot
 set hb = 10
 set ho = 10
 set hoo = 10
@@ -85,7 +38,7 @@ set servo = 0
 set nconv = 0
 set bis = 0
 
-* ---- point 0: a first .op with the ramp at 0.8 V above vl, for the string's levels and R3
+* STRING LEVELS AND R3
 op
 let vh0 = v(xdut.vh) - v(xdut.vl)
 let vlt0 = v(xdut.vlt) - v(xdut.vl)
@@ -104,6 +57,7 @@ set lo_a = "$&lo_a"
 set lo_b = "$&lo_b"
 set ilift = "$&ilift"
 
+* POINTS 1 TO 5
 set pt = 0
 while $pt < 5
   let ptn = $pt + 1
@@ -113,7 +67,7 @@ while $pt < 5
     alter Vhold dc = $top
   end
   if $pt eq 2
-    * bisection on cmp_hi's second-stage output y (high while ramp > vh): 13 .op halve 60 mV to 7 uV
+    * bisection on cmp_hi's y: 13 .op halve 60 mV to 7 uV
     set ptname = hi_trip
     set sa = "$hi_a"
     set sb = "$hi_b"
@@ -156,7 +110,7 @@ while $pt < 5
     set hc = 10
   end
   if $bis eq 1
-    * bisection on cmp_lo's second-stage output o2 (high while ramp < vlt): 13 .op halve 80 mV to 10 uV
+    * bisection on cmp_lo's o2: 13 .op halve 80 mV to 10 uV
     set bis = 0
     set sa = "$lo_a"
     set sb = "$lo_b"
@@ -188,7 +142,7 @@ while $pt < 5
   alter Vtag dc = $pt
   op
 
-  * ---- convergence: this plot is this point's .op, and Kirchhoff holds at the ramp
+  * CONVERGENCE AND KIRCHHOFF AT THE RAMP
   let icap = @m.xdut.xcore.xmb1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmb2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmb3.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xmb4.msky130_fd_pr__pfet_01v8[id]
   let kcl = abs(i(vhold) - icap)
   if abs(v(tag) - $pt) > 0.01
@@ -226,7 +180,7 @@ while $pt < 5
     set lift = "$&lift"
   end
 
-  * ---- dcl_bias, all points
+  * DCL_BIAS, ALL POINTS
   let vds = @m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]
   let h = vds - vdsat
@@ -249,7 +203,8 @@ while $pt < 5
     set lb = "xbias.xmp0@$ptname (VDS $&vds, VDsat $&vdsat)"
   end
 
-  * ---- dcl_ota, all points: tail, diode side, output side (also into the output-side figure)
+  * DCL_OTA, ALL POINTS
+  * the output side also goes into its own figure
   let vds = @m.xdut.xota.xmt.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]
   let h = vds - vdsat
@@ -312,7 +267,7 @@ while $pt < 5
     set loo = "xota.xmn2@$ptname (VDS $&vds, VDsat $&vdsat)"
   end
 
-  * ---- dcl_core, all points (point 5 into headroom_core_bounce_v): reference, capacitor, string legs
+  * DCL_CORE, ALL POINTS
   let vds = @m.xdut.xcore.xma1.msky130_fd_pr__pfet_01v8[vds]
   let vdsat = @m.xdut.xcore.xma1.msky130_fd_pr__pfet_01v8[vdsat]
   let h = vds - vdsat
@@ -398,7 +353,8 @@ while $pt < 5
     set lc = "xcore.xmc4@$ptname (VDS $&vds, VDsat $&vdsat)"
   end
 
-  * ---- dcl_cmp_hi at points 1 (its own figure, past the trip) and 2 (its trip point)
+  * DCL_CMP_HI, POINTS 1 AND 2
+  * point 1 is past the trip and goes into its own figure
   if $pt eq 2
     set hh_top = "$hh"
     set lh_top = "$lh"
@@ -449,7 +405,7 @@ while $pt < 5
     end
   end
 
-  * ---- dcl_cmp_lo at points 3 to 5
+  * DCL_CMP_LO, POINTS 3 TO 5
   if $pt > 2
     let vds = @m.xdut.xlo.xmt1.msky130_fd_pr__pfet_01v8[vds]
     let vdsat = @m.xdut.xlo.xmt1.msky130_fd_pr__pfet_01v8[vdsat]
@@ -538,7 +494,8 @@ while $pt < 5
   end
 end
 
-* the mirror bank at point 5 has its own figure; headroom_core_v is points 1 to 4
+* FIGURES
+* the mirror bank at point 5 has its own figure
 set hcb = "$hc"
 set lcb = "$lc"
 set hc = "$hc_main"

@@ -1,10 +1,9 @@
-* osc_measure.inc: the osc bench's run and measurements, shared by osc.sp and osc_schematic.sp (and
-* by the measurement tests in tests/, which feed it signals with known answers). The deck that includes
-* it instantiates the macro as Xdut with its fixture, sets .ic and .csparam vhalf = {vdd/2}, and copies
-* the macro's inner node vl to vl_probe (a bench B source: the measurement reads no inner node itself).
 .control
+* RUN
 save v(ramp) v(clk) v(vl_probe) i(vsup)
 tran 0.1n 1.6u
+
+* PERIOD AND SUPPLY CURRENT
 let vm = vhalf
 set vm = "$&vm"
 meas tran tr1 when v(clk)=$vm rise=1
@@ -13,6 +12,8 @@ let per = (tr4-tr1)/3
 let freq_mhz = 1e-6/per
 meas tran iavg avg i(vsup) from=$&tr1 to=$&tr4
 let idd_ua = -1e6*iavg
+
+* WORST OF THREE CYCLES
 let duty_min = 100
 let low_max = 0
 let nl_max = 0
@@ -35,6 +36,7 @@ while k < 4
   if lowt > low_max
     let low_max = lowt
   end
+  * nonlinearity against the 10-90% chord
   meas tran vmin min v(ramp) from=$&tra to=$&trb
   meas tran vmax max v(ramp) from=$&tra to=$&trb
   let amp = vmax - vmin
@@ -54,6 +56,7 @@ while k < 4
   if vmax > peak
     let peak = vmax
   end
+  * dip after the rising edge
   let tw = tra + 40e-9
   meas tran vstart find v(ramp) at=$&tra
   meas tran vlow min v(ramp) from=$&tra to=$&tw
@@ -61,6 +64,7 @@ while k < 4
   if dip > dip_max
     let dip_max = dip
   end
+  * vl bounce above its level before the reset
   let tb = trb + 20e-9
   let tpre = tfa - 5e-9
   meas tran vlpre find v(vl_probe) at=$&tpre
@@ -69,6 +73,7 @@ while k < 4
   if bounce > bounce_max
     let bounce_max = bounce
   end
+  * early slope against mid-ramp
   let per_k = trb - tra
   let te1 = tra + 0.04*per_k
   let te2 = tra + 0.06*per_k
@@ -84,6 +89,8 @@ while k < 4
   end
   let k = k + 1
 end
+
+* FIGURES
 echo "freq_mhz = $&freq_mhz"
 echo "max_duty_pct = $&duty_min"
 echo "clk_low_ns = $&low_max"

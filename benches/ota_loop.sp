@@ -1,33 +1,39 @@
 ota_loop: the reference loop (OTA, mirror, R1) broken at rtop, Middlebrook double injection
-* The loop: dcl_ota drives pg -> dcl_core's reference leg drives rtop -> R1 in dcl_ota -> fb -> OTA.
-* It is broken at rtop, the port between the mirror's reference drain (driver side, rtop_c) and R1
-* (load side, rtop_o), so each side keeps its real load. Two AC runs at the same operating point:
-* a series voltage injection (Tv) and a current injection (Ti); T = (Tv Ti - 1) / (Tv + Ti + 2)
-* is the loop gain with both sides loaded (Middlebrook, "Measurement of loop gain in feedback
-* systems"). The ramp leg is held at mid-ramp through 1 kohm; comparator gates on vh, vlt and
-* vl are a few fF and left out. Prints pm_deg and ugf_mhz.
+* SUPPLY, REFERENCE AND BIAS
 Vdd vdd 0 {vdd}
 Vref vref_src 0 0.6
 Rref vref_src vref 10k
 Ibias vdd ibias 2u
 Rbias ibias 0 10meg
+
+* LOOP BROKEN AT RTOP
+* rtop_c is the mirror's reference drain, rtop_o the top of R1: each side keeps its own load.
 Xbias vdd 0 ibias nb pb dcl_bias
 Xota vdd 0 vref rtop_o pb pg dcl_ota
 Xcore vdd 0 pg rtop_c ramp vh vlt vl dcl_core
+
+* ramp leg at mid-ramp
 Vmid mid 0 0.6
 Rmid mid ramp 1k
+
 * probe: + on the load side, - on the driver side
 Vz rtop_o rtop_c dc 0 ac {vinj}
 Iz 0 rtop_o dc 0 ac {iinj}
 .param vinj=1 iinj=0
+
 .control
+* VOLTAGE INJECTION
 ac dec 20 100 1g
 let tv = -v(rtop_c)/v(rtop_o)
+
+* CURRENT INJECTION
 alterparam vinj=0
 alterparam iinj=1
 reset
 ac dec 20 100 1g
 let ti = i(vz)/(1-i(vz))
+
+* LOOP GAIN, BOTH SIDES LOADED
 let tvv = ac1.tv
 let tl = (tvv*ti-1)/(tvv+ti+2)
 let tmag = mag(tl)

@@ -1,35 +1,9 @@
 startup: the macro in its fixture started from every initial ramp voltage and latch state, and from a supply ramp
-* Nine cases, one transient each, in one deck:
-*   ramp0, rampmid, ramphi, rampvdd: the ramp's initial voltage 0, 0.6 V, 1.2 V (above vh) and {vdd},
-*     each with the latch reset (q = 0: switch off, clk high) and set (q = {vdd}: switch on, clk low).
-*     Only the ramp and the latch's q are set, by .ic; every other node comes from the operating point.
-*     The .ic values are parameters, changed between cases by alterparam and reset.
-*   supply: vsup, vaux and the ibias current rise linearly from 0 to {vdd} (2 uA) in t_ramp (the
-*     fixture's Ibias is an ideal source that does not follow vaux, so it is ramped with it); vref
-*     stays at 0.6 V. No forced state: a plain .op at the supply's t = 0 value (which ignores .ic)
-*     gives the free operating point, and the .ic parameters are set to its own ramp and q, so the
-*     .ic line restates the free state and forces nothing. (A .if around the .ic would drop it, but
-*     any .if makes ngspice read the kit's parameters in order and fail on its forward references.)
-* A good start: three consecutive rising clk edges (at vdd/2) after the case's start t0 (0, or the
-* time v(vdd) first reaches 99% of {vdd} for the supply case) whose two periods each lie in
-* 1/5.6 MHz .. 1/2.8 MHz, and in each of those two cycles the ramp falls below the macro's own vlt
-* (min of v(ramp) - v(xdut.vlt) < 0) and rises above its own vh (max of v(ramp) - v(xdut.vh) > 0),
-* all by t0 + t_out. Two edges (the ramp at vdd: cmp_hi fires, the switch shorts C, clk rises) are
-* not a start. A case also fails when its initial state is not the one it names: ramp and q within
-* 5 mV of their .ic at t = 0, and clk high (reset) or low (set); for the supply ramp, ramp and q at
-* the free operating point's values and v(vdd) at 0.
-* Each measured vector is set to a sentinel before its meas (a failed meas keeps the old value):
-* edge times -1 (no edge), window minima +10 and maxima -10 (condition not met). A transient that
-* does not reach its stop time fails the case; `destroy all` before each case leaves no old plot
-* for a case's measures to read.
-* Figures: stuck_starts (cases that failed, of 9; a case the loop did not reach counts as failed),
-* cases_run (9); per case ok_CASE (1/0), start_ns_CASE (t0 to the third edge, the end of the second
-* full cycle; t_out where stuck), ramp0_v_CASE, q0_v_CASE and clk0_v_CASE (the state at t = 0);
-* where stuck, setup_ok_CASE, edges_CASE (rising clk edges counted after t0) and the node voltages
-* at the timeout (end_ramp_v_, end_clk_v_, end_q_v_, end_vh_v_, end_vlt_v_).
-* Expected failed measures (listed in may_fail): ta, tb, tc (edges a stuck case does not make).
 .include benches/fixture.spice
 Xdut vdd 0 vref ibias ramp clk declivity
+* Initial ramp and q as parameters, changed between cases by alterparam and reset. No .if may go
+* round the .ic: any .if makes ngspice read the kit's parameters in order and fail on their forward
+* references.
 .param ic_ramp=0 ic_q=0
 .ic v(ramp)={ic_ramp} v(xdut.xlatch.q)={ic_q}
 .csparam vddc={vdd}
@@ -41,6 +15,8 @@ let pmin = 1/5.6e6
 let pmax = 1/2.8e6
 set t_out = "$&t_out"
 set t_ramp = "$&t_ramp"
+
+* CASES
 set rname = ( ramp0 rampmid ramphi rampvdd )
 set qname = ( reset set )
 set nstuck = 0
@@ -57,7 +33,7 @@ foreach ci 1 2 3 4 5
     destroy all
     if $ci eq 5
       set case = supply
-* the free operating point with the supply and ibias at 0 (op ignores .ic), then its ramp and q as .ic
+      * free operating point at zero supply (op ignores .ic), then its ramp and q as .ic
       alterparam ic_ramp = 0
       alterparam ic_q = 0
       reset
@@ -78,6 +54,7 @@ foreach ci 1 2 3 4 5
       alter @ibias[dc] = 0
       alter @vsup[pwl] = [ 0 0 $t_ramp $&vddc ]
       alter @vaux[pwl] = [ 0 0 $t_ramp $&vddc ]
+      * Ibias is ramped too: the ideal source does not follow vaux.
       alter @ibias[pwl] = [ 0 0 $t_ramp 2u ]
       let t_stop = t_ramp + t_out
     else
@@ -88,6 +65,8 @@ foreach ci 1 2 3 4 5
       let t_stop = t_out
     end
     set t_stop = "$&t_stop"
+
+    * RUN
     save v(ramp) v(clk) v(vdd) v(xdut.vh) v(xdut.vlt) v(xdut.xlatch.q)
     tran 0.1n $t_stop
     let vm = vddc/2
@@ -97,7 +76,8 @@ foreach ci 1 2 3 4 5
     meas tran q0 find v(xdut.xlatch.q) at=0
     meas tran vdd0 find v(vdd) at=0
     meas tran clk0 find v(clk) at=0
-* the case's start t0, and whether the deck set up what the case names
+
+    * START AND SETUP CHECK
     if $ci eq 5
       let vset = 0.99*vddc
       let tset = -1
@@ -115,7 +95,10 @@ foreach ci 1 2 3 4 5
     let setup_ok = setup_ok and (abs(r0 - $rv) lt 5m) and (abs(q0 - $qv) lt 5m)
     let t_lim = t0 + t_out
     let setup_ok = setup_ok and (t_end ge 0.999*t_stop)
-* the search: slide three consecutive rising edges ta, tb, tc over the run
+
+    * THREE GOOD EDGES
+    * Three consecutive rising edges slide over the run. A failed meas keeps its old value, so every
+    * measured vector is set to a sentinel first.
     let dlo = v(ramp) - v(xdut.vlt)
     let dhi = v(ramp) - v(xdut.vh)
     let ok = 0
@@ -144,6 +127,7 @@ foreach ci 1 2 3 4 5
       if tc gt t_lim
         break
       end
+      * both periods in the window, the ramp through vlt and vh in each
       let p1 = tb - ta
       let p2 = tc - tb
       if (p1 ge pmin) and (p1 le pmax) and (p2 ge pmin) and (p2 le pmax)
@@ -165,6 +149,8 @@ foreach ci 1 2 3 4 5
       let tb = tc
       let k = k + 1
     end
+
+    * CASE FIGURES
     let ok = ok and setup_ok
     if ok eq 0
       let t_start = t_out
@@ -179,6 +165,7 @@ foreach ci 1 2 3 4 5
     echo "clk0_v_$case = $&clk0"
     echo "ok_$case = $&ok"
     echo "start_ns_$case = $&start_ns"
+    * where stuck, the state at the timeout
     if ok eq 0
       meas tran e_r find v(ramp) at=$&t_end
       meas tran e_c find v(clk) at=$&t_end
@@ -195,6 +182,8 @@ foreach ci 1 2 3 4 5
     end
   end
 end
+
+* TOTALS
 * a case the loop did not reach counts as stuck
 let nst = $nstuck + 9 - $ncase
 echo "cases_run = $ncase"

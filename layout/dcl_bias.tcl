@@ -2,8 +2,7 @@ source [file join [file dirname [info script]] lib.tcl]
 load dcl_bias
 
 # DEVICES
-# RIN, the NMOS diode and its copy side by side in one orientation, the PMOS diode. Gate contacts
-# below the channel only, so the source and drain strips leave upwards on metal1.
+# gate contacts below the channel only, so that the strips leave upwards
 dl::dev rin sky130_fd_pr__res_high_po_1p41 0 0 w 1.41 l 13.25
 dl::dev mn0 sky130_fd_pr__nfet_01v8 4.3 0 w 4 l 2 topc 0
 dl::dev mn1 sky130_fd_pr__nfet_01v8 8.8 0 w 4 l 2 topc 0
@@ -22,7 +21,8 @@ set xtrunk 3.6
 dl::wire metal1 0.8 $xl $yvss $xr $yvss
 dl::wire metal1 0.8 $xl $yvdd $xr $yvdd
 
-# VSS: tap rings, and the nfet sources (left strips) into their rings
+# VSS
+# tap rings, and the nfet sources into them
 foreach m {mn0 mn1} {
     set t [dl::tap $m left]
     dl::wire metal1 0.29 [dl::cx $t] [lindex $t 1] [dl::cx $t] $yvss
@@ -35,7 +35,7 @@ foreach m {mn0 mn1} {
     dl::wire metal1 0.4 [lindex $t 0] [dl::cy $s] [dl::cx $s] [dl::cy $s]
 }
 
-# VDD: the pfet's ring and its outer strips
+# VDD
 set t [dl::tap mp0 left]
 dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd
 foreach k {0 2} {
@@ -43,8 +43,8 @@ foreach k {0 2} {
     dl::wire metal1 0.23 [dl::cx $s] [lindex $s 3] [dl::cx $s] $yvdd
 }
 
-# NB: RIN's bottom end, mn0's drain, both nfet gates, on a metal2 trunk
-# a via1 never sits on a contact (mcon) area: the resistor's pads leave sideways on metal1 first
+# NB
+# A via1 must never sit on a contact area, so the resistor's pads leave sideways on metal1 first.
 set rb [dl::term rin b 0]
 dl::wire metal1 0.4 [dl::cx $rb] [dl::cy $rb] $xtrunk [dl::cy $rb]
 dl::via via1 $xtrunk [dl::cy $rb]
@@ -61,7 +61,8 @@ foreach m {mn0 mn1} {
 }
 dl::wire metal2 0.32 $xtrunk $ygate $xg $ygate
 
-# PB: mn1's drain, the pfet diode (its gate strap joined to its middle strip)
+# PB
+# the pfet diode: gate strap joined to the middle strip
 set d1 [dl::term mn1 sd 1]
 dl::wire metal1 0.23 [dl::cx $d1] [lindex $d1 3] [dl::cx $d1] $ypb
 dl::via via1 [dl::cx $d1] $ypb
@@ -72,13 +73,13 @@ dl::wire metal1 0.23 [dl::cx $dp] [lindex $dp 3] [dl::cx $dp] $ypb
 dl::via via1 [dl::cx $dp] $ypb
 dl::wire metal2 0.32 [dl::cx $d1] $ypb $xr $ypb
 
-# IBIAS: RIN's top end to the left edge
+# IBIAS
 set rt [dl::term rin t 0]
 dl::wire metal1 0.4 [dl::cx $rt] [dl::cy $rt] $xtrunk [dl::cy $rt]
 dl::via via1 $xtrunk [dl::cy $rt]
 dl::wire metal2 0.32 $xl [dl::cy $rt] $xtrunk [dl::cy $rt]
 
-# NB to the left edge
+# nb to the left edge
 set ynbpin 5.0
 dl::wire metal2 0.32 $xl $ynbpin $xtrunk $ynbpin
 

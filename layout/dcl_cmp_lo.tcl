@@ -12,10 +12,8 @@ proc gates {first last level} {
 }
 
 # LEVELS
-# Metal2 runs along x at fixed levels, metal1 along y. Bottom channel: gates of the nmos row. Middle
-# channel: the nmos strips rise to the lower levels only and the pmos strips fall to the upper ones;
-# d1 and o1 have a line in each half, joined by metal1 links at the ends of the load row, which go
-# on down to the loads' gates. Top channel: gates of the pmos row.
+# Metal2 runs along x, metal1 along y. In the middle channel the nmos strips rise to the lower levels
+# only and the pmos strips fall to the upper ones; d1 and o1 have a line in each half.
 set yvss 0.0
 set yo1b 1.05
 set yd1b 1.65
@@ -44,9 +42,8 @@ set xd1 0.6           ;# d1 link
 set xo1 16.75         ;# o1 link
 
 # DEVICES
-# Input pair in units of 10/0.25 with shared rings, in a well of their own on the tail:
-# D A B B A A B B A D (A = MP1 on inp, B = MP2 on inn). A finger of l 0.25 is too short for a row of
-# gate contacts on one side, so each unit is a device of its own. Gates on top, strips down.
+# Pair: D A B B A A B B A D, A MP1 on inp, B MP2 on inn, in a well of its own on the tail. Each unit
+# is a device of its own, because a finger of l 0.25 is too short for a row of gate contacts.
 set xpair 1.4
 foreach k {0 1 2 3 4 5 6 7 8 9} {
     if {$k == 0} {
@@ -57,22 +54,20 @@ foreach k {0 1 2 3 4 5 6 7 8 9} {
         dl::dev u$k sky130_fd_pr__pfet_01v8 [expr {$xpair + $k * $pitch}] $yp w 10 l 0.25 topc 1 botc 0
     }
 }
-# Source MS1-4 next to the pair and tail MT1-4 beyond it: four fingers of 8/2 each on pb, gates on
-# top. o2 is the slow node (the 8 uA source charges it), so MS sits over MN5/6 and the first inverter.
+# MS sits over MN5 and MN6 and the first inverter, because o2 is the slow node.
 dl::dev ms sky130_fd_pr__pfet_01v8 20.3 $yp w 8 l 2 nf 4 topc 1 botc 0
 dl::dev mt sky130_fd_pr__pfet_01v8 32.7 $yp w 8 l 2 nf 4 topc 1 botc 0
-# Loads in one diffusion, fingers of 0.75/1: dummy A A B B B B A A dummy (A = MN1 on d1, B = MN2 on
-# o1); the odd strips are vss. MN5 and MN6 as eight more such fingers under MS, placed so that MS's
-# o2 strips fall onto theirs or clear of them.
+# loads: D A A B B B B A A D, A MN1 on d1, B MN2 on o1, vss on the odd strips; MN5 and MN6 under MS
 dl::dev ld sky130_fd_pr__nfet_01v8 1.4 $yn w 0.75 l 1 nf 10 topc 0
 dl::dev mn sky130_fd_pr__nfet_01v8 18.72 $yn w 0.75 l 1 nf 8 topc 0
-# Inverters in a row under MT, alternately mirrored so that like devices face each other
+# inverters under MT, like devices facing
 set x 31.0
 foreach {d gen w} {n1 nfet 1 p1 pfet 0.42 p2 pfet 1 n2 nfet 0.5 n3 nfet 1 p3 pfet 2} {
     dl::dev $d sky130_fd_pr__${gen}_01v8 $x $yn w $w l 0.15 topc 0
     set x [expr {[lindex [dl::term $d bbox] 2] + 0.3}]
 }
-# one n-well for the facing pfets (their rings are apart: contacts of rings of unequal height clash)
+# One n-well covers the facing pfets, whose rings stay apart because contacts of rings of unequal
+# height clash.
 lassign [dl::term p1 bbox] x1 y1 - y2
 lassign [dl::term p2 bbox] - - x2
 dl::rect nwell $x1 $y1 $x2 $y2
@@ -81,7 +76,7 @@ dl::rect nwell $x1 $y1 $x2 $y2
 dl::rect metal1 $xl [expr {$yvss - 0.4}] $xr [expr {$yvss + 0.4}]
 dl::rect metal1 $xl [expr {$yvdd - 0.4}] $xr [expr {$yvdd + 0.4}]
 
-# VSS: rings of the loads and of MN5/6 to the rail, and up to the vss line of each
+# VSS
 foreach m {ld mn} {
     set t [dl::tap $m left]
     dl::wire metal1 0.29 [dl::cx $t] $yvss [dl::cx $t] $yvssl
@@ -92,7 +87,7 @@ foreach m {ld mn} {
 # LOADS
 set s [dl::term ld sd]
 set g [dl::term ld gb]
-# dummies: gate bar and outer strip joined, on vss
+# dummies: gate and outer strip on vss
 set s0 [lindex $s 0]; set g0 [lindex $g 0]
 dl::rect metal1 [lindex $s0 0] [lindex $g0 1] [expr {[lindex $s0 2] + 0.35}] [expr {[lindex $s0 1] + 0.15}]
 set s10 [lindex $s 10]; set g9 [lindex $g 9]
@@ -109,7 +104,8 @@ dl::wire metal2 $wm2 $xd1 $yd1b $xc $yd1b
 dl::wire metal2 $wm2 $xd1 $yd1n [dl::cx [lindex $s 8]] $yd1n
 dl::wire metal2 $wm2 [dl::cx [lindex $s 4]] $yo1n $xo1 $yo1n
 
-# MN5 AND MN6: o2 on the odd strips
+# MN5 AND MN6
+# o2 on the odd strips
 set s [dl::term mn sd]
 dl::totap [lindex $s 0] $tap(mn)
 foreach k {2 4 6 8} { dl::up [lindex $s $k] $yvssl }
@@ -122,7 +118,7 @@ dl::via via1 $xg $yo1b
 dl::wire metal2 $wm2 $xb $yo1b $xg $yo1b
 
 # INPUT PAIR
-# tail: the source strips and the dummies; the ring (the pair's bulk) by its left side
+# tail: source strips, dummies and the ring, the pair's bulk
 set tl [dl::tap u0 left]
 set tr [dl::tap u9 right]
 dl::wire metal1 0.29 [dl::cx $tl] [lindex $tl 1] [dl::cx $tl] $ytail
@@ -156,8 +152,8 @@ foreach y [list $yd1p $yd1n $yd1b] { dl::via via1 $xd1 $y }
 dl::wire metal1 0.23 $xo1 $yo1p $xo1 $yo1b
 foreach y [list $yo1p $yo1n $yo1b] { dl::via via1 $xo1 $y }
 
-# TAIL AND SOURCE: vdd on the even strips (outer ones to the rings, the middle one to the vdd line),
-# tail and o2 on the odd ones; gates strapped up to pb
+# TAIL AND SOURCE
+# vdd on the even strips, tail and o2 on the odd ones, gates up to pb
 foreach {m drain} [list ms $yo2 mt $ytail] {
     set s [dl::term $m sd]
     set t [dl::tap $m left]
@@ -180,8 +176,7 @@ dl::wire metal2 $wm2 $xl2 $ypb $xg $ypb
 dl::wire metal2 $wm2 [dl::cx $tl] $ytail [dl::cx [lindex [dl::term mt sd] 3]] $ytail
 
 # INVERTERS
-# o2 -> o3 -> o4 -> out. Each pair of strips facing each other is the output, joined above the row;
-# the gates are joined below it. Inputs come in on metal2 from below, outputs leave from above.
+# o2, o3, o4, out
 set tn1 [dl::tap n1 left]
 set tp1 [dl::tap p1 right]
 set tp2 [dl::tap p2 left]
@@ -198,7 +193,7 @@ dl::wire metal2 $wm2 [dl::cx $tap(ms)] $yvddl [dl::cx $tp3] $yvddl
 lassign [dl::inverters [list $tn1 $tp1 $tp2 $tn2 $tn3 $tp3] $ydrain $ylow $wm2] xin ygate
 dl::wire metal2 $wm2 [lindex $xin 0] $ygate [lindex $xin 0] $yo2
 
-# O2: the source's drains, MN5/6's drains and the first inverter
+# O2
 dl::wire metal2 $wm2 [dl::cx [lindex [dl::term mn sd] 1]] $yo2 [lindex $xin 0] $yo2
 
 # PORTS

@@ -2,9 +2,7 @@ source [file join [file dirname [info script]] lib.tcl]
 load dcl_latch
 
 # PLACEMENT
-# Reset switch at the left edge, then twelve columns of a pfet over an nfet on one gate. Each logic
-# device has one finger: its source strip runs to its tap, its drain strip out sideways to the gap
-# beside it, where the outputs run vertically; gates meet metal2 tracks in the channel between rows.
+# reset switch, then twelve columns of a pfet over an nfet on one gate
 set xsw 0.6
 set xc 6.3                  ;# first column, clear of the switch's gate loop
 set pitch 2.51              ;# device 2.11 and 0.4 between rings
@@ -18,7 +16,7 @@ set yp [expr {$ytop - 0.95}] ;# pfet drain exits, inside every pfet's strip
 set ytrack {3.0 3.6 4.2 4.8 5.4}
 set yclk [expr {$ytop - 1.6}]
 
-# gate, pfet (name w left right), nfet (name w left right); "s" is the supply strip
+# gate, pfet (name w left right), nfet (name w left right); s is the supply strip
 set columns {
     g1  md2pa 3    s   gsw   md2na 1.5 s   gsw
     g1  md2pb 3    gsw s     md2nb 1.5 gsw s
@@ -40,9 +38,8 @@ proc xgate {k} { return [expr {[xcol $k] + 1.055}] }
 proc xgap {k} { return [expr {[xcol [expr {$k + 1}]] - 0.2}] }
 
 # RESET SWITCH
-# With L 0.15 the generator alternates the gate contacts above and below the fingers, so no strip
-# can leave on metal1. The mcon covers 75% of each strip instead, vl's at the bottom and ramp's at
-# the top; the free quarter of each strip takes three via1 cuts onto a metal2 bar.
+# At L 0.15 the generator puts gate contacts above and below the fingers, so no strip can leave on
+# metal1. The mcon covers 75% of each strip instead, and the free quarter takes three via1 cuts.
 dl::dev msw sky130_fd_pr__nfet_01v8 $xsw 0 w 5 l 0.15 nf 6 viadrn +75 viasrc -75
 set sd [dl::term msw sd]
 set ylo 1e9; set yhi -1e9
@@ -65,13 +62,14 @@ foreach s $sd k {0 1 2 3 4 5 6} {
     dl::rect metal1 [expr {[dl::cx $s] - 0.16}] [expr {$y - 0.48}] [expr {[dl::cx $s] + 0.16}] [expr {$y + 0.48}]
 }
 
-# VL and RAMP: metal2 bars over the switch to 2.2 um pins on the left edge
+# VL AND RAMP
+# metal2 bars over the switch to 2.2 um pins
 set xvl [expr {[lindex $sd 6 2] + 0.1}]
 set xramp [expr {[lindex $sd 5 2] + 0.1}]
 dl::rect metal2 0 [expr {$yvl - 0.5}] $xvl [expr {$yvl + 0.5}]
 dl::rect metal2 0 [expr {$yramp - 0.5}] $xramp [expr {$yramp + 0.5}]
 
-# GSW at the switch: both gate straps joined around the right side
+# GSW AT THE SWITCH
 set gb [dl::strap msw gb]
 set gt [dl::strap msw gt]
 set xv [expr {[lindex [dl::term msw bbox] 2] + 0.3}]
@@ -108,7 +106,8 @@ foreach {gate pn pw pl pr nn nw nl nr} $columns {
     incr k
 }
 
-# NWELL over the pfet row down to its tallest device, so that the wells merge
+# NWELL
+# down to the tallest pfet, so that the wells merge
 set ylowp [expr {$ytop - 4 - 1.84}]
 dl::rect nwell [xcol 0] $ylowp [expr {[xcol 11] + 2.11}] $ytop
 
@@ -117,7 +116,7 @@ dl::wire metal1 0.8 0.4 $yvss [expr {$xr - 0.4}] $yvss
 dl::wire metal1 0.8 0.4 $yvdd [expr {$xr - 0.4}] $yvdd
 
 # OUTPUTS IN THE GAPS
-# gap, from, to: full height joins both drains, the others reach one track
+# gap, from, to
 lassign $ytrack y0 y1 y2 y3 y4
 foreach {k ya yb} [list \
     0 $yn $yp   2 $yn $yp   3 $yn $yp   4 $yn $yp   5 $yn $yp   11 $yn $yp \
@@ -126,13 +125,13 @@ foreach {k ya yb} [list \
     dl::wire metal1 0.23 [xgap $k] $ya [xgap $k] $yb
 }
 
-# C1 and C2: inverter outputs to the next column's gate
+# C1 AND C2
 set yjog 4.5
 dl::wire metal1 0.23 [xgap 2] $yjog [xgate 3] $yjog
 dl::wire metal1 0.23 [xgap 3] $yjog [xgate 4] $yjog
 
-# CHANNEL TRACKS on metal2: gsw, g1, r_n, q, qb, rb
-# track, via points (g: a column's gate, v: a gap, x: an abscissa)
+# CHANNEL TRACKS
+# track, via points (g a column's gate, v a gap, x an abscissa): gsw, g1, r_n, q, qb, rb
 foreach {y points} [list \
     $y0 [list x $xv v 0 g 2] \
     $y1 {g 0 g 1 v 5} \
@@ -153,16 +152,16 @@ foreach {y points} [list \
     dl::wire metal2 0.3 [lindex $xs 0] $y [lindex $xs end] $y
 }
 
-# NA: the AOI's pull-up node, over the pfet row on metal2
+# NA
 dl::via via1 [xgap 8] $yp
 dl::via via1 [xgap 10] $yp
 dl::wire metal2 0.3 [xgap 8] $yp [xgap 10] $yp
 
-# CLK: over the pfet row to the right edge
+# CLK
 dl::via via1 [xgap 4] $yclk
 dl::wire metal2 0.3 [xgap 4] $yclk [expr {$xr - 0.15}] $yclk
 
-# S_N and R_N up from the bottom edge
+# S_N AND R_N
 set ybot [expr {$yvss - 0.4}]
 dl::via via1 [xgate 9] $y0
 dl::wire metal2 0.3 [xgate 9] [expr {$ybot + 0.15}] [xgate 9] $y0

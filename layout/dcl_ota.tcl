@@ -29,10 +29,8 @@ set yd1n 11.9
 set ypgn 12.6
 
 # DEVICES
-# Divider: 15 units of 40 um in one folded row, five for each of RD1 to RD3. R1: 18 units and a
-# dummy at each end. The PMOS pair is a quad (TL, BR on vthrd; TR, BL on fb) with the upper row
-# shifted half a strip pitch, so that every strip of both rows reaches the channel between them
-# on its own track; MT sits left of the upper row. Upper row gates on top, lower row gates below.
+# The pair is a quad (TL, BR on vthrd; TR, BL on fb). Its upper row is shifted half a strip pitch, so
+# that every strip of both rows reaches the channel between them on its own track.
 dl::dev rd sky130_fd_pr__res_high_po_0p35 0 0.9 w 0.35 l 40 nx 15
 dl::dev r1 sky130_fd_pr__res_high_po_1p41 14.2 0.9 w 1.41 l 13.25 nx 20
 set pitch 2.29
@@ -56,7 +54,8 @@ dl::rect nwell $x1 $y1 $x2 $y2
 dl::wire metal1 0.8 [expr {$xl + 0.4}] $yvss [expr {$xr - 0.4}] $yvss
 dl::wire metal1 0.8 [expr {$xl + 0.4}] $yvdd [expr {$xr - 0.4}] $yvdd
 
-# DIVIDER: vref in at the top of unit 0, then down, up, ...; vthrd after unit 9 (top), vss after 14
+# DIVIDER
+# vref in at the top of unit 0, vthrd after unit 9, vss after unit 14
 set top [dl::term rd t]
 set bot [dl::term rd b]
 dl::chain rd 0 14 b
@@ -73,7 +72,8 @@ set xvt [expr {([lindex $top 9 2] + [lindex $top 10 0]) / 2.0}]
 dl::wire metal1 0.23 $xvt [lindex $top 9 3] $xvt $yexit
 dl::via via1 $xvt $yexit
 
-# R1: rtop at the top of bar 18, fb between bars 7 and 6 (top), vss after bar 1, into the dummy bar 0
+# R1
+# rtop at the top of bar 18, fb between bars 6 and 7, vss after bar 1 into the dummy bar 0
 set top [dl::term r1 t]
 set bot [dl::term r1 b]
 dl::chain r1 1 18 b
@@ -85,7 +85,7 @@ set tr [dl::tap r1 right]
 foreach t [list $tl $tr] {
     dl::wire metal1 0.29 [dl::cx $t] [lindex $t 1] [dl::cx $t] $yvss
 }
-# dummies: both ends on the side taps
+# dummies on the side taps
 foreach p [list [lindex $top 0] [lindex $bot 0]] {
     dl::wire metal1 0.4 [lindex $tl 0] [dl::cy $p] [dl::cx $p] [dl::cy $p]
 }
@@ -101,11 +101,11 @@ dl::via via1 $xrtop [expr {$yexit - 0.1}]
 dl::wire metal2 0.32 $xrtop [expr {$yexit - 0.1}] $xrtop [expr {$yvdd + 0.24}]
 
 # GATES
-# pb: MT's gates, from the left edge
+# pb from the left edge
 set g [dl::strap mt gt]
 set x [stub $g $ygt1]
 dl::wire metal2 0.32 [expr {$xl + 0.16}] $ygt1 $x $ygt1
-# vthrd: divider -> left trunk -> TL over the top, BR under the bottom
+# vthrd: left trunk to TL above and BR below
 set xtrunk 14.4
 dl::wire metal2 0.32 $xvt $yexit $xtrunk $yexit
 dl::via via1 $xtrunk $yexit
@@ -118,7 +118,7 @@ dl::wire metal2 0.32 $xtrunk $ygt2 $x $ygt2
 set g [dl::strap mbr gb]
 set x [stub $g $ygb2]
 dl::wire metal2 0.32 $xtrunk $ygb2 $x $ygb2
-# fb: R1's tap straight up into BL's gates, then right trunk -> TR over the top
+# fb: up into BL, right trunk to TR above
 set xfbt 48.5
 set g [dl::strap mbl gb]
 dl::wire metal1 0.23 $xfb $yr1 $xfb [dl::cy $g]
@@ -131,8 +131,8 @@ set g [dl::strap mtr gt]
 set x [stub $g $ygt1]
 dl::wire metal2 0.32 $x $ygt1 $xfbt $ygt1
 
-# CHANNEL: sources on even strips, drains on odd ones
-# MT: sources to vdd (strip 0 into its tapped ring, all three joined below), drains to tail
+# CHANNEL
+# sources on even strips, drains on odd ones
 set t [dl::tap mt left]
 dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd
 set s [dl::term mt sd 0]
@@ -151,13 +151,12 @@ foreach {inst drain} {mtl pg mtr d1 mbl d1 mbr pg} {
 set xtail [lsort -real $xtail]
 dl::wire metal2 0.32 [lindex $xtail 0] $ytail [lindex $xtail end] $ytail
 
-# pair wells: one n-well with MT's, tapped there and on TR's ring
+# pair well tap on TR's ring
 set t [dl::tap mtr right]
 dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd
 
 # LOAD AND COMPENSATION
-# MN: one two-finger device, strip 0 the diode side MN1 (d1), strip 1 the shared source, strip 2
-# MN2's drain (pg); its gate bar joined to strip 0 at the bottom.
+# MN1 and MN2 as one two-finger device: strips d1, vss, pg; the gate bar joined to d1
 set xd1t 53.8
 set xpgt 54.6
 set g [dl::strap mn gb]
@@ -173,7 +172,7 @@ dl::wire metal1 0.3 $xss $yss $xss $yvss
 lappend xd1 [stub $s0 $yd1n]
 lappend xpg [stub [dl::term mn sd 2] $ypgn]
 
-# MCC: both strips and the ring to vdd, gate down to pg
+# MCC: strips and ring to vdd, gate to pg
 foreach k {0 1} {
     set s [dl::term mcc sd $k]
     dl::wire metal1 0.23 [dl::cx $s] [lindex $s 3] [dl::cx $s] $yvdd
@@ -182,7 +181,7 @@ set t [dl::tap mcc right]
 dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd
 lappend xpg [stub [dl::term mcc gb 0] $ypgn]
 
-# d1 and pg trunks right of R1; pg runs on to the top edge
+# d1 and pg trunks, pg on to the top edge
 dl::wire metal2 0.32 [lindex [lsort -real $xd1] 0] $yd1 $xd1t $yd1
 dl::via via1 $xd1t $yd1
 dl::wire metal1 0.3 $xd1t $yd1 $xd1t $yd1n

@@ -20,8 +20,6 @@ proc stub2 {inst name x} {
 }
 
 # FLOORPLAN
-# core in the middle of the bottom row, the OTA at the far side of its mirror, the latch beside its
-# capacitor array (switch facing C), the comparators above the string's taps with the bias beside them
 dl::leaf xota dcl_ota 0 39.0
 dl::leaf xcore dcl_core 84.0 0
 dl::leaf xlatch dcl_latch 226.0 33.0
@@ -29,7 +27,8 @@ dl::leaf xbias dcl_bias 131.0 93.5
 dl::leaf xhi dcl_cmp_hi 162.0 93.5
 dl::leaf xlo dcl_cmp_lo 162.0 120.0
 
-# rings: vss outside, vdd inside; metal3 along the bottom and top, metal4 up the sides
+# RINGS
+# vss outside, vdd inside; metal3 along x, metal4 along y
 set xl -4.5
 set xr 270.0
 set yb -4.5
@@ -51,7 +50,7 @@ dl::wire metal4 $wr $xrv $ybv $xrv $ytv
 foreach {x y} [list $xlv $ybv $xrv $ybv $xlv $ytv $xrv $ytv] { dl::via via3 $x $y }
 
 # REFERENCE LOOP
-# rtop: the OTA's top edge over to the core's left edge on metal3
+# rtop on metal3
 lassign [pc xota rtop] x y
 set xrt 81.0
 dl::stack m2 m3 $x $y
@@ -60,7 +59,7 @@ lassign [pc xcore rtop] cx cy
 dl::wire metal3 0.5 $xrt 88.6 $xrt $cy $cx $cy
 dl::stack m2 m3 $cx $cy
 
-# pg: the OTA's top edge to the core's top edge on metal4
+# pg on metal4
 lassign [pc xota pg] x y
 lassign [pc xcore pg] cx cy
 dl::stack m2 m4 $x $y
@@ -68,7 +67,7 @@ dl::wire metal4 0.5 $x $y $x 89.6 $cx 89.6 $cx $cy
 dl::stack m2 m4 $cx $cy
 
 # RAMP AND THRESHOLDS
-# ramp: the core's top pin up a metal4 column beside the comparators, to each input and the top edge
+# ramp: a metal4 column beside the comparators to each input and the top edge
 lassign [lrange [dl::pinbox xcore ramp metal3] 1 end] a b c d
 set x0 [expr {($a + $c) / 2.0}]
 set y0 [expr {($b + $d) / 2.0}]
@@ -85,12 +84,12 @@ foreach inst {xhi xlo} {
 dl::stack m3 m4 $xramp [expr {$ytop - 0.4}]
 dl::pin ramp metal3 [expr {$xramp - 0.3}] [expr {$ytop - 0.8}] [expr {$xramp + 0.3}] $ytop
 
-# vh: the core's top pin to cmp_hi's inn on metal2
+# vh on metal2
 lassign [pc xcore vh] x y
 lassign [pc xhi inn] px py
 dl::wire metal2 0.32 $x $y $x $py $px $py
 
-# vlt: the core's top pin up the right of cmp_hi, between the comparators, to cmp_lo's inn on metal3
+# vlt on metal3, between the comparators
 lassign [pc xcore vlt] x y
 lassign [pc xlo inn] px py
 set ygap [expr {([lindex [dl::term xhi bbox] 3] + [lindex [dl::term xlo bbox] 1]) / 2.0}]
@@ -101,7 +100,7 @@ dl::stack m2 m3 $xvlt $py
 stub2 xlo inn $xvlt
 
 # BIAS
-# nb: the bias's left edge round under it to cmp_hi's nb, on metal3
+# nb round under the bias, on metal3
 lassign [pc xbias nb] x y
 set xnb [expr {$x - 1.4}]
 set ynb 92.5
@@ -114,7 +113,7 @@ dl::stack m2 m3 $xnb2 $ynb
 dl::wire metal2 0.32 $xnb2 $ynb $xnb2 $py
 stub2 xhi nb $xnb2
 
-# pb: the bias's right edge to cmp_lo's pb, and over the top of the row to the OTA's left edge
+# pb to cmp_lo, and over the row to the OTA
 lassign [pc xbias pb] x y
 set xpb [expr {$xramp - 2.2}]
 lassign [pc xlo pb] px py
@@ -129,7 +128,7 @@ dl::stack m2 m4 $xpbl $oy
 stub2 xota pb $xpbl
 
 # LATCH
-# s_n and r_n: the comparators' right edges round the latch's right side and under it on metal4
+# s_n and r_n round the latch on metal4
 set yunder {31.5 30.3}
 foreach {inst pin} {xhi s_n xlo r_n} xd {264.0 265.5} yu $yunder {
     lassign [pc $inst out] x y
@@ -140,7 +139,7 @@ foreach {inst pin} {xhi s_n xlo r_n} xd {264.0 265.5} yu $yunder {
     dl::wire metal2 0.32 $lx $yu $lx $ly
 }
 
-# ramp and vl to the switch: short and wide, several contacts in parallel onto the latch's pins
+# ramp and vl to the switch, short and wide with contacts in parallel
 set rp [lrange [dl::pinbox xlatch ramp] 1 end]
 set vp [lrange [dl::pinbox xlatch vl] 1 end]
 set xsw [dl::cx $rp]
@@ -165,7 +164,7 @@ dl::wire metal2 0.32 $x $y $xedge $y
 dl::pin clk metal2 [expr {$xedge - 0.6}] [expr {$y - 0.16}] $xedge [expr {$y + 0.16}]
 
 # INPUTS
-# vref at the OTA's left edge, ibias from the bias's left edge up to the top edge, on metal2
+# vref and ibias on metal2
 lassign [pc xota vref] x y
 set xedgel [expr {$xl - 2.5}]
 dl::wire metal2 0.32 $xedgel $y $x $y
@@ -176,7 +175,7 @@ dl::wire metal2 0.32 $x $y $xib $y $xib $ytop
 dl::pin ibias metal2 [expr {$xib - 0.16}] [expr {$ytop - 0.6}] [expr {$xib + 0.16}] $ytop
 
 # SUPPLIES
-# a leaf's metal1 rail to a ring: metal1 out to x, then up to the ring's layer
+# a leaf's metal1 rail out to x, then up to the ring's layer
 proc rail {inst pin x ring} {
     lassign [dl::pinbox $inst $pin] layer x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0}]
@@ -187,7 +186,7 @@ proc rail {inst pin x ring} {
 rail xota vss $xl m4
 rail xota vdd $xlv m4
 
-# the core: its left-edge pins down to the bottom rings on metal4
+# core to the bottom rings
 foreach {pin x ring} [list vss 82.8 $yb vdd 81.5 $ybv] {
     lassign [pc xcore $pin] cx cy
     dl::wire metal2 0.32 $cx $cy $x $cy
@@ -196,7 +195,7 @@ foreach {pin x ring} [list vss 82.8 $yb vdd 81.5 $ybv] {
     dl::via via3 $x $ring
 }
 
-# the latch: vss down from its left end, vdd to the right ring on metal3
+# latch
 lassign [dl::pinbox xlatch vss] - x1 y1 x2 y2
 set x [expr {$x1 + 1.5}]
 set y [expr {($y1 + $y2) / 2.0}]
@@ -209,8 +208,7 @@ dl::stack m1 m3 [expr {$x2 - 0.5}] $y
 dl::wire metal3 0.5 [expr {$x2 - 0.5}] $y $xrv $y
 dl::via via3 $xrv $y
 
-# the bias and the comparators: rails joined on metal1 where they line up, then on metal2 to the
-# right rings (metal2 crosses the signal columns on metal3 and metal4)
+# bias and comparators: metal1 where the rails line up, metal2 to the right rings
 foreach {pin x} [list vss $xr vdd $xrv] {
     foreach inst {xhi xlo} {
         lassign [dl::pinbox $inst $pin] - x1 y1 x2 y2

@@ -1,5 +1,3 @@
-# Coordinates are in um; Magic's internal grid is 5 nm (200 units per um).
-
 namespace eval dl {
     variable defs        ;# generator and parameters -> generated cell
     variable geom        ;# generated cell -> dict of its terminal shapes (local um)
@@ -9,6 +7,7 @@ namespace eval dl {
     array set place {}
 }
 
+# um to Magic's internal units, a 5 nm grid
 proc dl::i {v} { return [expr {round($v * 200.0)}] }
 
 # a coordinate on the 5 nm grid, so that a shape drawn symmetrically about it keeps its size

@@ -1,8 +1,3 @@
-* declivity: the top of the macro, the six blocks wired as drawn
-*
-*   vref ---> dcl_ota --pg--> dcl_core --ramp,vh,vlt,vl--> dcl_cmp_hi --s_n--> dcl_latch --> clk
-*   ibias --> dcl_bias --nb,pb-->          ^      rtop      dcl_cmp_lo --r_n-->   |
-*                                          +---- reset switch (ramp to vl) -------+
 .subckt declivity vdd vss vref ibias ramp clk
 Xbias  vdd vss ibias nb pb            dcl_bias
 Xota   vdd vss vref rtop pb pg        dcl_ota

@@ -1,71 +1,34 @@
 dcl_cmp_hi block bench: the ramp through vh as the oscillator makes it; delay, recovery, offset, current, headroom
-* It reads device probes (@m...), which an extraction renumbers: run it with --schematic (make crossings does).
-* The comparator sits among the macro's own blocks, so its input is what the oscillator gives it:
-* - dcl_bias (nb), dcl_ota and dcl_core: the real ramp (I_C into C, at the corner's slope, 2.3 to
-*   4.5 mV/ns), the real vh (the string tap, with its own impedance, riding on vl's bounce) and vl.
-* - dcl_latch: out (s_n) drives the latch's set input (AOI21: pfet 2 to node na, nfet 1 to node nd,
-*   with the Miller charge of q rising), and the latch's own switch dumps the ramp to vl with the real
-*   driver, R_on and vl bounce.
-* - dcl_cmp_lo loads ramp, vlt and pb, and its output ends the reset (r_n) as in the oscillator: the
-*   reset's length, and cmp_lo's kick on the shared bias lines, are the real ones. With ideal_lo = 1
-*   r_n comes instead from an ideal comparator (ramp > vlt, both edges delayed by tdlo, cmp_lo's
-*   budget), and dcl_cmp_lo's output drives 5 fF alone: cmp_hi read whatever cmp_lo does.
-* - the fixture's ramp load (PWM comparator gate nfet W=2 L=0.5 plus 50 fF), the clk load (inv_2 plus
-*   20 fF) and the top's estimated wire loads.
-* The comparator has its own supply Vsup (its current is idd); everything else is on Vaux.
-* The transient starts from the operating point with the ramp at ramp0 (.ic) and the latch reset.
-* The .ic holds the ramp, so I_C leaves through it and vl and vh start I_C R3 (about 0.1 V) low; cycle 1
-* settles them (a real reset, a real valley, R3 C_vl = 30 ns), and cycle 2 is measured.
-*
-* Figures (cycle 2; times in ns):
-*   delay_ns        ramp rising through vh -> s_n falling through vdd/2 (the set edge of the period)
-*   delay_amp_ns    the same to the second-stage output y rising through vdd/2 (the amplifier's part)
-*   recover_ns      ramp falling below vh (the dump) -> s_n back above vdd/2
-*   recover_amp_ns  the same to y falling through vdd/2
-*   slope_mv_ns     the ramp's slope over the 10 ns before it crosses vh
-*   overdrive_mv    ramp - vh at s_n's fall (what the delay costs in ramp height)
-*   peak_mv         the ramp's peak above vh (delay + latch + switch)
-*   idd_ua          the comparator's supply current, averaged over one whole period (crossing 1 to 2)
-*   idd_q_ua        quiescent: averaged from 60 to 40 ns before crossing 2 (the ramp 100 to 250 mV
-*                   below vh over the corners' slopes)
-*   delay_budget_ns, recover_budget_ns, idd_budget_ua   the block budgets (3 ns, 8 ns, 40 uA), to compare
-*   delay_margin_ns, recover_margin_ns                  budget - figure (negative: the budget is missed)
-*   vos_mv          static trip offset: ramp - vh where s_n crosses vdd/2, the ramp held from vl and r_n
-*                   held low (switch off), found by bisection of .op
-*   hr_tail_v, hr_mn1_v, hr_mn2_v, hr_mp3_v, hr_mp4_v, hr_mn6_v, hr_mp5_v   VDS - VDsat at that trip
-*   hr_min_v        the least of them over the analog stack (MT, MN1, MN2, MP3, MP4, MN6; MP5's drain is
-*                   the swinging output y and is left out, as in the headroom bench)
-*   v_x_v, v_tail_v, v_y_v      node voltages at the trip; vh_v, vl_v, vlt_v from the first .op
-* A measure that fails voids the run (ngspice error), and the bench also checks its own sentinels,
-* s_n's chatter and the transient's length, and quits with status 1 on any of them. A missed budget is
-* a figure, not a failure.
-
-.param ramp0=0.5      $ ramp's start (V): 0.45 V or more below vh at every corner, the comparator steered
-.param ideal_lo=0     $ 1: r_n from the ideal low comparator below instead of dcl_cmp_lo
+* PARAMETERS
+.param ramp0=0.5      $ ramp start, 0.45 V or more below vh at every corner
+.param ideal_lo=0     $ 1: r_n from the ideal low comparator
 .param tdlo=3n        $ delay of the ideal low comparator (cmp_lo's block budget)
-.param tstop=700n     $ cycle 1 (up to 0.5 V at 2.3 mV/ns, 220 ns) + cycle 2 (340 ns at ss) + 40 ns
+.param tstop=700n     $ cycle 1 (220 ns at 2.3 mV/ns) + cycle 2 (340 ns at ss) + 40 ns
 .csparam tstop={tstop}
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
+* SUPPLIES, REFERENCE AND BIAS
+* The comparator has its own supply Vsup, everything else is on Vaux.
 Vsup  vdd  0 {vdd}
 Vaux  vdda 0 {vdd}
-* the chip around the macro (as benches/fixture.spice): vref 0.6 V through 10 kohm, 2 uA into ibias
 Vref_src vref_src 0 0.6
 Rref  vref_src vref 10k
 Ibias vdda ibias 2u
 Rbias ibias 0 10meg
 
-* the macro's blocks as declivity.spice connects them; cmp_hi on its own supply
+* MACRO BLOCKS
 Xbias  vdda 0 ibias nb pb            dcl_bias
 Xota   vdda 0 vref rtop pb pg        dcl_ota
 Xcore  vdda 0 pg rtop ramp vh vlt vl dcl_core
 XDUT   vdd  0 ramp vh nb s_n         dcl_cmp_hi
 Xlo    vdda 0 ramp vlt pb lo_out     dcl_cmp_lo
 Xlatch vdda 0 s_n r_n ramp vl clk    dcl_latch
+* cmp_lo's output to the latch, or to 5 fF alone with ideal_lo = 1
 Clo_out lo_out 0 5f
 Rlo_real lo_out r_n {1 + ideal_lo*1e12}
-* estimated wire loads of declivity.spice
+
+* TOP WIRE LOADS
 Cw_ramp ramp 0 12f
 Cw_vl   vl   0 10f
 Cw_vh   vh   0 6f
@@ -76,16 +39,16 @@ Cw_pg   pg   0 5f
 Cw_rtop rtop 0 5f
 Cw_nb   nb   0 8f
 Cw_pb   pb   0 8f
-* the fixture's output loads
+
+* FIXTURE LOADS
 Cramp ramp 0 50f
 XMpwm 0 ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xclkload clk 0 0 vdda vdda clkb sky130_fd_sc_hd__inv_2
 Cclk clk 0 20f
 
-* ideal low comparator: r_n high while ramp > vlt, both edges delayed by tdlo (RC to half swing, then a
-* sharp threshold), through 1 kohm into the latch pin (through 1 Tohm, open, unless ideal_lo = 1).
-* For the operating points the control below connects it with en = 0 and opens dcl_cmp_lo's output:
-* r_n held low keeps the latch reset and the switch off.
+* IDEAL LOW COMPARATOR
+* r_n high while ramp > vlt, both edges delayed by tdlo: an RC to half swing, then a sharp threshold.
+* For the operating points it is connected with en = 0, so that r_n held low keeps the switch off.
 Ven   en 0 1
 Blo1  lo1 0 V = v(en) * {vdd} * 0.5 * (1 + tanh((v(ramp) - v(vlt)) / 1m))
 Rlo   lo1 lo2 1k
@@ -93,11 +56,12 @@ Clo   lo2 0 {tdlo / (1k * ln(2))}
 Blo3  lo3 0 V = {vdd} * 0.5 * (1 + tanh((v(lo2) - {vdd}/2) / 10m))
 Rrn   lo3 r_n {1k + (1 - ideal_lo)*1e12}
 
-* ramp holder for the operating points: from vl, as the capacitor leg returns its
-* current into vl (VL = (I_S + I_C) R3); 1 Tohm (open) in the transient, 10 ohm when holding
+* RAMP HOLDER
+* from vl, as the capacitor leg returns its current into vl; open in the transient
 Vhold hold vl dc 0.8
 Rhold hold ramp 1e12
 
+* ramp at ramp0, latch reset
 .ic v(ramp)={ramp0} v(xlatch.q)=0
 
 .control
@@ -106,7 +70,8 @@ let vm = vhalf
 set vm = "$&vm"
 let vsn = vsupply
 
-* ---------- transient: cycle 1 settles, cycle 2 is measured
+* TRANSIENT
+* cycle 1 settles, cycle 2 is measured
 let ts = tstop
 set tend = "$&ts"
 save v(ramp) v(vh) v(vl) v(vlt) v(s_n) v(r_n) v(xdut.y) v(xdut.x) v(xdut.tail) v(xlatch.gsw) i(vsup)
@@ -146,7 +111,7 @@ let delay_ns = (tf - tx)*1e9
 let delay_amp_ns = (ty - tx)*1e9
 let recover_ns = (tr - tdrop)*1e9
 let recover_amp_ns = (tyr - tdrop)*1e9
-* the ramp's slope before the crossing, the overdrive at the set, the peak
+* slope before the crossing, overdrive at the set, peak
 let ta = tx - 10n
 let va = -1
 meas tran va find v(ramp) at=$&ta
@@ -160,8 +125,7 @@ let tb = tr
 let pk = -1
 meas tran pk max vd from=$&tx to=$&tb
 let peak_mv = pk*1000
-* s_n stays high from the first recovery to the set, low from the set to the recovery, high for 40 ns
-* after (the ramp's rise through vlt and vl's decay); the windows leave 0.3 ns for each edge
+* chatter: s_n steady between its edges and for 40 ns after the recovery, 0.3 ns left for each edge
 let w1 = -1
 meas tran w1 when v(s_n)=$vm rise=1 from=$&tx1
 let ta = w1 + 0.3n
@@ -185,7 +149,7 @@ if w1 < 0 | omin1 < 0.9*vsn | omax2 > 0.1*vsn | omin3 < 0.9*vsn
   echo "ERROR: s_n glitches (chatter) or misses its first recovery"
   set fails = 1
 end
-* supply current: one whole period, and quiescent well below vh
+* supply current over one period, and quiescent well below vh
 let iavg = 1
 meas tran iavg avg i(vsup) from=$&tx1 to=$&tx
 let ta = tx - 60n
@@ -214,7 +178,8 @@ echo "idd_ua = $&idd_ua"
 echo "idd_q_ua = $&idd_q_ua"
 echo "idd_budget_ua = $&idd_budget_ua"
 
-* ---------- static trip: the ramp held from vl, r_n held low (switch off)
+* STATIC TRIP
+* the ramp held from vl, r_n held low
 alter ven dc = 0
 alter rrn = 1k
 alter rlo_real = 1e12
@@ -227,8 +192,8 @@ let vlt_v = v(vlt)
 echo "vh_v = $&vh_v"
 echo "vl_v = $&vl_v"
 echo "vlt_v = $&vlt_v"
-* bisection of .op on s_n (high while ramp < vh): 16 halvings of 60 mV, to 1 uV; both ends are
-* checked first (a sweep of 600 dc points costs 25 s here: every point needs gmin stepping)
+* Bisection of .op on s_n: 16 halvings of 60 mV, ends checked first. A dc sweep of 600 points costs
+* 25 s here, because every point needs gmin stepping.
 let sa = vh0 - 0.03
 let sb = vh0 + 0.03
 set sa = "$&sa"
@@ -258,7 +223,7 @@ repeat 16
 end
 let vtrip = ($sa + $sb)/2
 
-* ---------- headroom at the trip
+* HEADROOM AT THE TRIP
 set vt = "$&vtrip"
 alter vhold dc = $vt
 op

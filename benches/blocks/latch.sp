@@ -1,21 +1,13 @@
 * dcl_latch bench: set, hold, both low (reset must win), reset, hold; then a normal set/reset cycle
-* It reads device probes (@m...), which an extraction renumbers: run it with --schematic (make crossings does).
-* Sequence (ns, s_n and r_n at the pins after 1 kohm, 100 ps source edges):
-*   0-2 reset preface (defined start), 2-5 hold
-*   5   s_n falls: SET 1 (switch discharges the 3.1 pF from 0.8 V)     10  s_n rises: hold
-*   15  s_n falls (set again, already set)   16  r_n falls: BOTH LOW, reset must win
-*   20  s_n rises: RESET (r_n low alone)      23  r_n rises: hold
-*   28  s_n falls: SET 2   31 s_n rises: hold   34 r_n falls with s_n high: RESET 2   38 r_n rises: hold to 42
-* Start-up: three more instances (xs0, xs1, xsm) start with q = qb = 0, vdd, vdd/2 and inputs at hold;
-* each must resolve to q != qb. R_on: an op with the latch set, vl at 0.45 V (vl + bounce) and 1 mA
-* pushed through the switch. Drain load on ramp: the off switch's junction + overlap capacitance.
-* (the inv_2 load comes from [spice] include in signoff/declivity.toml)
+* inv_2 comes from the configuration's [spice] include
 
+* SUPPLIES
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
 Vss vss 0 0
 
-* inputs: PWL through 1 kohm, a few fF of wire at the pins
+* INPUTS
+* PWL through 1 kohm, a few fF of wire at the pins
 Vsn sn_s 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 20n 0 20.1n {vdd}
 + 28n {vdd} 28.1n 0 31n 0 31.1n {vdd})
 Vrn rn_s 0 dc {vdd} pwl(0 0 2n 0 2.1n {vdd} 16n {vdd} 16.1n 0 23n 0 23.1n {vdd} 34n {vdd} 34.1n 0 38n 0 38.1n {vdd})
@@ -24,27 +16,31 @@ Rrn rn_s r_n 1k
 Csn s_n vss 3f
 Crn r_n vss 3f
 
+* LATCH UNDER TEST
 Xdut vdd vss s_n r_n ramp vl clk dcl_latch
 
-* timing capacitor 3.1 pF ramp to vl (MIM), 50 fF ramp to vss, precharged 0.8 V above vl
+* TIMING CAPACITOR
+* 3.1 pF MIM ramp to vl, 50 fF ramp to vss, precharged 0.8 V above vl
 Xct ramp vl sky130_fd_pr__cap_mim_m3_1 w=39.4 l=39.4 m=1
 Cramp ramp vss 50f
 .ic v(ramp)=1.0 v(vl)=0.2
-* R_on test current (0 in the transient) and a 1 Gohm bias that fixes ramp in the off-state op
+* R_on test current, 0 in the transient; 1 Gohm fixes the ramp in the off-state op
 Itest vl ramp dc 0
 Rprobe ramp rprb 1G
 Vprobe rprb 0 dc 1.0
-* vl: 0.2 V through 10 kohm, 3 pF MIM to vss
+* vl at 0.2 V through 10 kohm, 3 pF MIM to vss
 Vvl vls 0 dc 0.2
 Rvl vls vl 10k
 Xcvl vl vss sky130_fd_pr__cap_mim_m3_1 w=38.8 l=38.8 m=1
 
-* clk load: the kit's inv_2 (own supply, so idd is the block's alone) plus 20 fF
+* CLK LOAD
+* inv_2 on its own supply, so that idd is the block's alone
 Xload clk vss vss vddl vddl clkb sky130_fd_sc_hd__inv_2
 Cclk clk vss 20f
 Cclkw clk vss 3f
 
-* start-up instances: inputs at hold (both high), internal state forced equal at t = 0
+* START-UP INSTANCES
+* inputs at hold, q and qb forced equal at t = 0
 Vdds vdds 0 {vdd}
 Xs0 vdds vss vdds vdds ramps0 vls clks0 dcl_latch
 Xs1 vdds vss vdds vdds ramps1 vls clks1 dcl_latch
@@ -58,6 +54,7 @@ Clsm clksm vss 20f
 .ic v(xs0.q)=0 v(xs0.qb)=0 v(xs1.q)={vdd} v(xs1.qb)={vdd} v(xsm.q)={vdd/2} v(xsm.qb)={vdd/2}
 
 .control
+* TRANSIENT
 set wr_singlescale
 save v(s_n) v(r_n) v(ramp) v(vl) v(clk) v(xdut.gsw) v(xdut.q) v(xdut.qb) i(vdd) v(vdd)
 + v(rprb) v(xs0.q) v(xs0.qb) v(xs1.q) v(xs1.qb) v(xsm.q) v(xsm.qb) v(clks0) v(clks1) v(clksm)
@@ -69,7 +66,7 @@ let v50 = 0.5*vs
 let v90 = 0.9*vs
 let vr = v(ramp) - v(vl)
 let vgs_sw = v(xdut.gsw) - v(vl)
-* sentinels: a measure that fails leaves -1 and fails the run
+* a measure that fails leaves its sentinel -1 and fails the run
 let t_set_on = -1
 let t_set_on2 = -1
 let t_reset_off = -1
@@ -87,10 +84,10 @@ let vr_b1 = -1
 let vr_a2 = -1
 let vr_b2 = -1
 let q_cyc = -1
-* set: s_n falling (50%) to switch gate at 90% of vdd
+* set: s_n at 50% to switch gate at 90%
 meas tran t_set_on trig v(s_n) val=$&v50 fall=1 td=4n targ v(xdut.gsw) val=$&v90 rise=1 td=4n
 meas tran t_set_on2 trig v(s_n) val=$&v50 fall=1 td=27n targ v(xdut.gsw) val=$&v90 rise=1 td=27n
-* reset: r_n falling (50%) to switch gate-source below 0.4 V (below Vt at every corner)
+* reset: r_n at 50% to switch VGS below 0.4 V, below Vt at every corner
 meas tran t_reset_off trig v(r_n) val=$&v50 fall=1 td=14n targ vgs_sw val=0.4 fall=1 td=14n
 meas tran t_reset_off2 trig v(r_n) val=$&v50 fall=1 td=33n targ vgs_sw val=0.4 fall=1 td=33n
 * clock
@@ -100,20 +97,20 @@ meas tran t_clk_fall trig v(s_n) val=$&v50 fall=1 td=4n targ v(clk) val=$&v50 fa
 meas tran t_clk_fall2 trig v(s_n) val=$&v50 fall=1 td=27n targ v(clk) val=$&v50 fall=1 td=27n
 meas tran clk_tr trig v(clk) val=$&v10 rise=1 td=14n targ v(clk) val=$&v90 rise=1 td=14n
 meas tran clk_tf trig v(clk) val=$&v90 fall=1 td=4n targ v(clk) val=$&v10 fall=1 td=4n
-* discharge: s_n falling to ramp within 5 mV of vl; tail 50 mV -> 5 mV gives R_on x C
+* discharge to within 5 mV of vl; the tail from 50 mV to 5 mV gives R_on C
 meas tran t_dis trig v(s_n) val=$&v50 fall=1 td=4n targ vr val=5m fall=1 td=4n
 meas tran t_tail trig vr val=50m fall=1 td=4n targ vr val=5m fall=1 td=4n
-* injection at turn-off: ramp - vl just before r_n falls and after the switch is off
+* injection at turn-off
 meas tran vr_a1 find vr at=15.9n
 meas tran vr_b1 find vr at=19.5n
 meas tran vr_a2 find vr at=33.9n
 meas tran vr_b2 find vr at=37.5n
-* supply: charge of one set/reset cycle (27 to 42 ns), static current at hold, peak
+* supply: charge of one set and reset cycle, static current at hold, peak
 let idd = -i(vdd)
 meas tran q_cyc integ idd from=27n to=42n
 meas tran idd_static avg idd from=41n to=42n
 meas tran idd_peak max idd from=4n to=42n
-* glitch: clk must sit at its rail between edges
+* clk at its rail between edges
 meas tran clk_min_h1 min v(clk) from=0.5n to=5n
 meas tran clk_max_l1 max v(clk) from=6.5n to=16n
 meas tran clk_min_h2 min v(clk) from=17.5n to=28n
@@ -129,7 +126,9 @@ meas tran s1_dqb find v(xs1.qb) at=3n
 meas tran sm_dq find v(xsm.q) at=3n
 meas tran sm_dqb find v(xsm.qb) at=3n
 
-* glitch: the largest excursion of clk from its rail between edges
+
+* FIGURES
+* glitch: the largest excursion of clk from its rail
 let glitch = vs - clk_min_h1
 if clk_max_l1 > glitch
   let glitch = clk_max_l1
@@ -186,7 +185,7 @@ print t_set_on_ns t_set_on2_ns t_reset_off_ns t_reset_off2_ns t_clk_rise_ns t_cl
 print clk_rise_10_90_ns clk_fall_90_10_ns t_discharge_5mv_ns r_on_tail injection_mv injection2_mv
 print q_cycle_fc idd_4mhz_ua idd_static_ua idd_peak_ma glitch_mv reset_wins stuck_starts
 
-* failed measures (sentinel -1 left) fail the run
+* failed measures fail the run
 if t_set_on < 0 or t_set_on2 < 0 or t_reset_off < 0 or t_reset_off2 < 0
   let fails = fails + 1
 end
@@ -200,7 +199,9 @@ if vr_a1 = -1 or vr_b1 = -1 or vr_a2 = -1 or vr_b2 = -1
   let fails = fails + 1
 end
 
-* R_on: latch set, vl (the switch source) at 0.45 V, 1 mA through the switch
+
+* R_ON
+* latch set, vl at 0.45 V, 1 mA through the switch
 alter vsn dc = 0
 alter vrn dc = $vsup
 alter vvl dc = 0.45
@@ -210,7 +211,9 @@ let r_on_ohm = v(ramp,vl)/1m
 let vgs_on = v(xdut.gsw) - v(vl)
 print r_on_ohm vgs_on
 set ronv = "$&r_on_ohm"
-* drain load on ramp with the switch off (latch reset, ramp at 1.0 V)
+
+* DRAIN LOAD ON RAMP
+* switch off, ramp at 1.0 V
 alter vsn dc = $vsup
 alter vrn dc = 0
 alter vvl dc = 0.2
@@ -222,7 +225,8 @@ print c_drain_ff i_off_na
 setplot tran1
 let r_on_ohm = $ronv
 
-* limits (the block's own targets)
+
+* BLOCK TARGETS
 if r_on_ohm > 80 or clk_tr > 1n or clk_tf > 1n or t_clk_rise > 1n or t_clk_rise2 > 1n
   let fails = fails + 1
 end

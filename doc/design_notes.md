@@ -142,3 +142,28 @@ BENCH --corner C` unless a note says otherwise.
   them failed DRC inside those cells, so the top reads the leaves from their GDS, which the leaves'
   own checks passed.
 - A metal3 pad of 0.37 um under a via stack broke the metal3 minimum area; pads are 0.5 um.
+
+## 12. The model's first runs: a stuck clock and a double reset
+- Seen: the first model bench run at tt gave no clk edge at all in the model. The block run had
+  measured the clock's rise 2.1 ns before the switch-off time, which was extrapolated from the voltage
+  across C; a negative delay left clk's event unscheduled.
+- Cause: the switch's charge injection lifts C by about 7 mV as it opens, so the straight line back
+  to vl starts before the gate has fallen. The clock, taken from the switch gate, is not late on the
+  ramp but on the latch.
+- Fix: clk's edges are timed from the latch inputs (s_n low to clk low, r_n low to clk high), and the
+  model bench refuses any parameter that is not positive. The ramp keeps the extrapolated switch-off,
+  which holds the injection.
+- Seen in the testbench: a start with the ramp above vh and the latch set ran at 26.5 ns. cmp_hi's
+  decision went back before its 7.3 ns delay had run out, and the stale edge arrived after the
+  recovery edge (3.1 ns), so s_n stayed low and set the latch at every reset's end.
+- Fix: each comparator's output follows only its latest decision.
+- Result (model bench, extracted blocks and macro, this issue's runs): period error 0.095% (tt),
+  0.098% (ss), 0.025% (ff), 0.136% (ss_lowrc) against 2%, met in the first attempt.
+
+## 13. The clk load's inverter ran from the kit's SPICE
+- Seen: every bench run of signoff/declivity.toml logged "redefinition of .subckt
+  sky130_fd_sc_hd__inv_2, ignored", and the report listed the inverter as simulated with no layout
+  extracted, although its [[cell]] asked for parasitics "c".
+- Cause: its [[cell]] set layout = "", which leaves nothing to extract, so the kit's SPICE stood.
+- Fix: layout points at the kit's GDS; the runs now take the inverter's extraction (osc at tt:
+  3.941 MHz, unchanged to four digits).
