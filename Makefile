@@ -1,13 +1,3 @@
-# declivity-clock: build and test.
-#   make        run the macro (bench osc) at the typical corner and print its figures
-#   make test   the project's own tests, then `signoff run` on every configuration in signoff/
-#   make layout       GDS of every drawn cell into build/layout (never committed)
-#   make layout-png   the macro's layout as doc/layout.png
-#   make crossings    (outside CI) each block's bench and osc at the four crossings, on the schematic
-#   make startup-mc   (outside CI) the start-up cases on 20 mismatch samples at ss
-#   make mc300        (outside CI) osc_schematic on 300 mismatch samples at tt and at ss (-40 C), for the
-#                     reset window (R4): every sample must run whole periods
-
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -16,7 +6,7 @@ MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LEAVES := $(basename $(notdir $(filter-out layout/lib.tcl layout/declivity.tcl,$(wildcard layout/*.tcl))))
 CELLS := $(LEAVES) $(if $(wildcard layout/declivity.tcl),declivity)
 
-.PHONY: all osc test meas-test model-test record signoff mc300 layout layout-png plots crossings startup-mc
+.PHONY: all osc test meas-test model-test record sensitivity signoff mc300 layout layout-png plots crossings startup-mc
 
 all: osc
 
@@ -92,9 +82,23 @@ plots: build/layout/declivity.gds
 	done
 	tclsh benches/plots.tcl build/plots doc
 
+# (outside CI) the macro against vref, ibias and ramp load at tt, 27 C, extracted: doc/sensitivity.md
+SENSITIVITY := vref_in:0.54,0.6,0.66 ibias_in:1.6e-6,2e-6,2.4e-6 ramp_load:0,5e-14,1.5e-13,3e-13
+sensitivity: build/layout/declivity.gds
+	@rm -rf build/sensitivity
+	@for s in $(SENSITIVITY); do \
+	  name=$${s%%:*}; points=$${s##*:}; \
+	  echo "== sensitivity: $$name"; \
+	  $(SIGNOFF) sim signoff/declivity.toml osc --corner tt --at temp=27 --at $$name=$$points -j 2 \
+	    --out build/sensitivity/$$name > build/sensitivity.$$name.log 2>&1; \
+	  tail -1 build/sensitivity.$$name.log | grep -q '^Not a sign-off' \
+	    || { tail -5 build/sensitivity.$$name.log; echo "sensitivity: the $$name run did not end"; exit 1; }; \
+	done
+	tclsh benches/sensitivity.tcl build/sensitivity doc/sensitivity.md
+
 test: meas-test model-test layout signoff
 
-# the crossings, each at its own temperature: slow and cold; fast and hot at low supply; slow
+# (outside CI) the crossings, each at its own temperature: slow and cold; fast and hot at low supply; slow
 # transistors against low passives; fast transistors against high passives, cold
 CROSSINGS := ss:-40 ff_lowvdd:125 ss_lowrc:-40 ff_highrc:-40
 # rows that the specification sets at tt alone, which a crossing does not judge
@@ -113,9 +117,11 @@ crossings:
 	  grep '^row' build/crossings/$$corner.log | grep -v "$(TT_ROWS)" | grep -q missed && status=1; \
 	done; exit $$status
 
+# (outside CI) the start-up cases on 20 mismatch samples at ss
 startup-mc:
 	$(SIGNOFF) sim benches/sweeps.toml startup --corner ss --samples 20 -j 2 --out build/startup-mc
 
+# (outside CI) osc_schematic on 300 mismatch samples at tt and ss: every sample must run whole periods
 mc300:
 	$(SIGNOFF) sim signoff/declivity.toml osc_schematic --corner tt --samples 300 -j 3 --out build/mc300/tt
 	$(SIGNOFF) sim signoff/declivity.toml osc_schematic --corner ss --samples 300 -j 3 --out build/mc300/ss

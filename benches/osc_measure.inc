@@ -3,6 +3,18 @@
 save v(ramp) v(clk) v(vl_probe) i(vsup)
 tran 0.1n 1.6u
 
+* SLOW MACRO
+* Under about 2.6 MHz the run holds fewer than four rising clk edges: it runs again for 4.4 us, so a
+* slow macro prints its frequency instead of failing a measure.
+let clk_up = v(clk) gt vhalf
+let last = length(clk_up) - 1
+let clk_before = clk_up[0,last-1]
+let clk_after = clk_up[1,last]
+let rises = mean((clk_after - clk_before) gt 0)*length(clk_after)
+if rises < 3.5
+  tran 0.1n 4.4u
+end
+
 * PERIOD AND SUPPLY CURRENT
 let vm = vhalf
 set vm = "$&vm"

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 load dcl_core
 
-# a metal1 box over part of one side of a tap ring (dl::tap covers the whole side)
+# metal1 over part of a ring side
 proc tap_part {inst side from to} {
     lassign [dl::term $inst ring] x1 y1 x2 y2
     switch $side {
@@ -14,24 +14,22 @@ proc tap_part {inst side from to} {
 }
 
 # DEVICES
-# capacitors along the bottom: C_vl (vl over vss) on the left, C (ramp over vl) on the right, on the
-# side that faces the latch's reset switch
+# capacitors, C on the reset switch's side
 dl::dev cvl sky130_fd_pr__cap_mim_m3_1 0 0 w 27.3 l 27.3 nx 3 ny 2
 dl::dev ct sky130_fd_pr__cap_mim_m3_1 92 0 w 17.58 l 17.58 nx 2 ny 2
 
-# mirror row, fingers D D A A B B C C C C B B A A D D (A reference, B capacitor, C string): gate
-# contacts on top, strips leave downwards to the buses
+# mirror row D D A A B B C C C C B B A A D D (A rtop, B ramp, C vh)
 set ym 66.0
 dl::dev mir sky130_fd_pr__pfet_01v8 0 $ym w 5 l 4 nf 16 botc 0
 
-# string: 29 units in one ring, a dummy at each end, R4 and R3 at the centre with R2 split around them
+# string, a dummy at each end
 dl::dev str sky130_fd_pr__res_high_po_1p41 75 $ym w 1.41 l 13.25 nx 29
 
 set xl -1.0
 set xr 135.0
 set ytop 87.5
 
-# BUSES under the mirror (metal2), top to bottom
+# BUSES
 set yvh 64.6
 set yramp 63.4
 set yrtop 62.2
@@ -47,7 +45,7 @@ dl::wire metal2 $wb 0.5 $yvh $xvh $yvh
 dl::wire metal2 $wb $xl $yvss 131.5 $yvss
 
 # MIRROR
-# strips: even and the dummies' (1, 15) to vdd; 3, 13 rtop; 5, 11 ramp; 7, 9 vh
+# strips to their buses
 set busof {0 vdd 1 vdd 2 vdd 3 rtop 4 vdd 5 ramp 6 vdd 7 vh 8 vdd 9 vh 10 vdd 11 ramp 12 vdd 13 rtop
     14 vdd 15 vdd 16 vdd}
 foreach {k bus} $busof {
@@ -57,7 +55,7 @@ foreach {k bus} $busof {
     dl::via via1 [dl::cx $s] $y
 }
 
-# gates: fingers 3 to 14 strapped to pg; the dummies' gates to the ring (vdd)
+# gate strap, dummies to the ring
 set gates [dl::term mir gt]
 lassign [lindex $gates 2] gx1 gy1
 lassign [lindex $gates 13] - - gx2 gy2
@@ -71,22 +69,22 @@ foreach {a b side x} [list 0 1 left [lindex $ring 0] 14 15 right [lindex $ring 2
     dl::wire metal1 0.23 $x $yg [expr {$side eq "left" ? $x1 : $x2}] $yg
 }
 
-# n-tap ring to vdd from both sides
+# n-tap ring to vdd
 foreach side {left right} {
     set t [dl::tap mir $side]
     dl::wire metal1 0.29 [dl::cx $t] [lindex $t 3] [dl::cx $t] $yvdd
     dl::via via1 [dl::cx $t] $yvdd
 }
 
-# pg up to the top edge
+# pg to the top edge
 set xpg [expr {($gx1 + $gx2) / 2.0}]
 dl::wire metal1 0.23 $xpg $yg $xpg [expr {$ym + 8.2}]
 dl::via via1 $xpg [expr {$ym + 8.2}]
 dl::wire metal2 0.32 $xpg [expr {$ym + 8.2}] $xpg $ytop
 
 # STRING
-# unit k: t k top pad, b k bottom pad; vh at unit 1's top; R2 units 1-11 and 17-27, then vlt; R4
-# units 12-13, then vl; R3 units 14-16 to vss
+# R2 is units 1 to 11 and 17 to 27, R4 units 12 and 13, R3 units 14 to 16. R2's halves sit around
+# R4 and R3 to cancel gradients in R2 + R4.
 proc pad {which k} { return [dl::term str $which $k] }
 proc jump {which k} {
     set a [pad $which $k]; set b [pad $which [expr {$k + 1}]]
@@ -101,7 +99,7 @@ jump t 13
 jump b 14
 jump t 15
 
-# R2's two halves: unit 11's bottom to unit 17's bottom, under the ring on metal2
+# R2's halves, below the ring
 set ylo [expr {$ym - 0.6}]
 foreach k {11 17} {
     set p [pad b $k]
@@ -110,7 +108,7 @@ foreach k {11 17} {
 }
 dl::wire metal2 0.32 [dl::cx [pad b 11]] $ylo [dl::cx [pad b 17]] $ylo
 
-# vlt: unit 27's top to unit 12's top, above the ring on metal2, and up to the top edge
+# vlt above the ring
 set yhi [expr {[lindex [dl::term str bbox] 3] + 0.9}]
 foreach k {12 27} {
     set p [pad t $k]
@@ -121,7 +119,7 @@ dl::wire metal2 0.32 [dl::cx [pad t 12]] $yhi [dl::cx [pad t 27]] $yhi
 set xvlt [dl::cx [pad t 27]]
 dl::wire metal2 0.32 $xvlt $yhi $xvlt $ytop
 
-# vh: unit 1's top, over to the vh bus by a metal2 column left of the string, and up to the top edge
+# vh to its bus
 set yvhs [expr {$yhi + 0.7}]
 set p [pad t 1]
 dl::wire metal1 0.3 [dl::cx $p] [dl::cy $p] [dl::cx $p] $yvhs
@@ -129,7 +127,7 @@ dl::via via1 [dl::cx $p] $yvhs
 dl::wire metal2 0.32 [dl::cx $p] $yvhs $xvh $yvhs
 dl::wire metal2 0.32 $xvh $yvh $xvh $ytop
 
-# dummies and the p-tap ring to vss
+# dummies and p-tap ring
 set ring [dl::term str ring]
 set yr1 [expr {[lindex $ring 1] + 0.6}]
 set yr2 [expr {[lindex $ring 3] - 0.6}]
@@ -144,13 +142,13 @@ foreach {side k x} [list left 0 [lindex $ring 0] right 28 [lindex $ring 2]] {
     dl::via via1 [expr {$x + ($side eq "left" ? 0.085 : -0.085)}] $yvss
 }
 
-# R3's foot: unit 16's bottom to vss
+# R3 foot to vss
 set p [pad b 16]
 dl::wire metal1 0.3 [dl::cx $p] [dl::cy $p] [dl::cx $p] $yvss
 dl::via via1 [dl::cx $p] $yvss
 
 # CAPACITORS
-# C_vl's bottom plates: metal3 bridges between columns, and up to the vss rail
+# C_vl bottom plates to vss
 set bots [dl::term cvl bot]
 foreach r $bots { lappend rows([format %.1f [lindex $r 1]]) $r }
 foreach key [array names rows] {
@@ -166,7 +164,7 @@ foreach r [lrange [lsort -real -index 1 $bots] end-2 end] {
     dl::via via2 $x $yvss
 }
 
-# C_vl's top plates (vl): a metal4 bar above the array, reached at each column's centre
+# C_vl top plates to the vl bar
 set yvlbar [expr {$ycvt + 0.6}]
 foreach r [dl::term cvl top] {
     dl::wire metal4 0.52 [dl::cx $r] [expr {$ycvt - 0.3}] [dl::cx $r] $yvlbar
@@ -174,14 +172,14 @@ foreach r [dl::term cvl top] {
 set xvlc 91.0
 dl::wire metal4 0.5 [dl::cx [lindex [dl::term cvl top] 0]] $yvlbar $xvlc $yvlbar
 
-# the bar down to C's bottom plates (vl) in the gap between the arrays
+# vl bar down to C
 set ctb [lsort -real -index 0 [dl::term ct bot]]
 set yvlc [dl::cy [lindex $ctb 0]]
 dl::wire metal4 0.5 $xvlc $yvlbar $xvlc $yvlc
 dl::via via3 $xvlc $yvlc
 dl::wire metal3 0.5 $xvlc $yvlc [expr {[lindex [lindex $ctb 0] 0] + 1.0}] $yvlc
 
-# C's bottom plates: bridges between its two columns
+# C bottom plates
 foreach r $ctb { lappend crow([format %.1f [lindex $r 1]]) $r }
 foreach key [array names crow] {
     set row [lsort -real -index 0 $crow($key)]
@@ -189,7 +187,7 @@ foreach key [array names crow] {
     dl::rect metal3 [lindex $a 2] [expr {[dl::cy $a] - 2}] [lindex $b 0] [expr {[dl::cy $a] + 2}]
 }
 
-# C's top plates (ramp): a metal4 bar above the array, to the right edge and up to the ramp bus
+# C top plates to ramp
 set yct [lindex [dl::term ct bbox] 3]
 set yrampbar [expr {$yct + 0.9}]
 foreach r [dl::term ct top] {
@@ -201,7 +199,7 @@ dl::via via3 $xrv $yrampbar
 dl::wire metal3 0.5 $xrv $yrampbar $xrv $yramp
 dl::via via2 $xrv $yramp
 
-# vl from the string (units 13 and 14 tops) down to C's bottom plates on metal3
+# vl from the string
 set p [pad t 13]
 set xvls [expr {([dl::cx $p] + [dl::cx [pad t 14]]) / 2.0}]
 set yvls [expr {$yhi - 0.8}]
@@ -209,12 +207,12 @@ dl::wire metal1 0.3 $xvls [dl::cy $p] $xvls $yvls
 dl::stack m1 m3 $xvls $yvls
 dl::wire metal3 0.5 $xvls $yvls $xvls [dl::cy [lindex $ctb end]]
 
-# vl to the right edge on metal3, from C's upper right bottom plate, beside the ramp pin
+# vl to the right edge
 set r [lindex [lsort -real -index 1 [lrange $ctb end-1 end]] end]
 set yv [expr {[dl::cy $r] + 4}]
 dl::wire metal3 2.0 [lindex $r 2] $yv $xr $yv
 
-# ramp up to the top edge on metal3 too, for the comparators
+# ramp to the top edge
 set xrt 74.4
 dl::via via2 $xrt $yramp
 dl::wire metal3 0.5 $xrt $yramp $xrt $ytop

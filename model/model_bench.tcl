@@ -1,6 +1,3 @@
-# The model bench: block runs give the model's parameters, then the model in Icarus and the macro
-# in ngspice give their periods. Run by signoff in the project's root, once a corner.
-
 namespace eval mb {
     variable params {slope vh vlt vl t_hi t_lo t_hi_rec t_lo_rec tau t_set t_rst t_clk_f t_clk_r}
     variable nets {ramp vh vlt vl s_n r_n nb pb pg rtop clk}

@@ -1,7 +1,3 @@
-# 10,000 periods of the model at the tt parameters with the jitter estimate as a random period
-# error: the period histogram and the duty range into doc/model_record.md and a plot.
-# usage: tclsh model/record.tcl RUN_FOLDER DOC_FOLDER   (RUN_FOLDER from `make record`)
-
 source [file join [pwd] model model_bench.tcl]
 
 set periods 10000

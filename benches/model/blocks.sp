@@ -1,7 +1,4 @@
 model_blocks: the macro's blocks with the set path opened, for the model's parameters
-* Pass 1 charges the ramp once and finds when cmp_hi fires. Pass 2 sets the latch from a source at
-* that time, so the reset, cmp_lo and the next charge run as in the macro; every parameter is read
-* in pass 2. Times print in ns, levels in V. vc is the voltage across C (ramp to vl).
 .include benches/fixture.spice
 
 * BLOCKS
@@ -15,7 +12,8 @@ Xlatch vdd 0 s_n r_n ramp vl clk      dcl_latch
 Xhiload vdd 0 s_hi vaux 0 0 clk_idle  dcl_latch
 
 * SET SOURCE
-* a 3 ns low pulse with 0.1 ns edges through 500 ohm, like the inverter that drives s_n
+* Stands in for cmp_hi at the latch: pass 2 fires it when cmp_hi fired in pass 1, so the reset, cmp_lo
+* and the next charge run as in the macro. A 3 ns pulse, 0.1 ns edges, 500 ohm like an inverter.
 .param t_fire=1
 Vset s_src 0 PWL(0 {vdd} {t_fire} {vdd} {t_fire+0.1n} 0 {t_fire+3n} 0 {t_fire+3.1n} {vdd})
 Rset s_src s_n 500
@@ -41,6 +39,7 @@ destroy all
 alterparam t_fire = $t_fire
 reset
 tran 0.1n $t_stop
+* vc across C
 let vc = v(ramp) - v(vl)
 let dh = v(ramp) - v(vh)
 let dl = v(ramp) - v(vlt)
@@ -84,6 +83,7 @@ meas tran t10 when vc=$&w10 rise=1 from=$&trn
 meas tran t90 when vc=$&w90 rise=1 from=$&trn
 meas tran tshf when v(s_hi)=$vm fall=1 from=$&tx
 
+* PARAMETERS IN V AND NS
 let slope = 1e-9*0.8*w/(t90 - t10)
 let t_hi = 1e9*(tshf - tx)
 let t_lo = 1e9*(trn - tlt)

@@ -34,6 +34,10 @@ lappend meas_cases osc_worst_first [dict create bench osc expect pass \
 lappend meas_cases osc_slow_start [dict create bench osc expect pass \
     sets [list none [cycles 7 t_ns 250 low_ns 6 bow -0.2]]]
 
+# a slow macro (2.08 MHz): four rising edges only in the longer second run
+lappend meas_cases osc_slow_macro [dict create bench osc expect pass \
+    sets [list none [cycles 7 t_ns 480 low_ns 10]]]
+
 # garbled: only three rising edges in the run (no fourth to end the third period)
 lappend meas_cases osc_three_edges [dict create bench osc expect fail figure freq_mhz \
     sets [list none [cycles 3 t_ns 250 low_ns 6]]]
