@@ -145,6 +145,8 @@ as `.ci/run` makes it, on commit listed in the README's results; its rows run on
      - Circuit and logic faults that patch osc/*.spice are not seen by rows on extractions.
      - medium
      - The latch's fault is aimed at ramp_dip_schematic on osc_schematic; the layout's fault patches
-       the layout script and is caught by LVS.
+       the layout script and is caught by LVS; the circuit fault that moves the model's slope
+       (capacitor_leg_strip_to_vdd) patches dcl_core's schematic and layout script together, so LVS
+       stays clean and the extracted freq_typ sees it (design note 14 for the bench's range).
      - [[fault]] entries in signoff/declivity.toml and signoff/dcl_core.toml (CI).
-     - shown: both caught.
+     - shown: FAULTSTATE

@@ -7,6 +7,19 @@ Xdut vdd 0 vref ibias ramp clk declivity
 .control
 save v(clk)
 tran 0.1n 2u
+
+* SLOW MACRO
+* fewer than six rising clk edges (under about 3 MHz): run again for 4.4 us
+let clk_up = v(clk) gt vhalf
+let last = length(clk_up) - 1
+let clk_before = clk_up[0,last-1]
+let clk_after = clk_up[1,last]
+let rises = mean((clk_after - clk_before) gt 0)*length(clk_after)
+if rises < 5.5
+  tran 0.1n 4.4u
+end
+
+* PERIOD
 let vm = vhalf
 set vm = "$&vm"
 meas tran tr2 when v(clk)=$vm rise=2

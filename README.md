@@ -102,17 +102,21 @@ clk on the right edge.
 ## Commands
 
     make              # the macro (bench osc) at the typical corner: prints its figures
-    make test         # the measurement tests, the GDS of every cell, then `signoff run` on every
-                      # configuration in signoff/
+    make test         # the measurement and model tests, the GDS of every cell, then `signoff run` on
+                      # every configuration in signoff/ (the CI's command)
+    make model-test   # the model's Icarus testbench and the model bench's own tests
     make layout       # GDS of every drawn cell into build/layout (never committed)
     make layout-png   # doc/layout.png from the top's GDS
+    make plots        # outside CI: doc/plot_wave.png, plot_freq_temp.png, plot_freq_supply.png
+    make sensitivity  # outside CI: doc/sensitivity.md (vref, ibias, ramp load)
+    make record       # outside CI: 10,000 model periods at tt (doc/model_record.md)
     make crossings    # outside CI: every block's bench and osc at the four crossings
     make startup-mc   # outside CI: the start-up cases on 20 mismatch samples at ss
     make mc300        # outside CI: osc_schematic on 300 mismatch samples at tt and at ss
 
-`.ci/run` is the CI: it installs what it uses, runs `make test`, prints the open items (signoff/pending)
-and the run's wall time, and fails when a test or a `signoff run` fails. While designing, run one
-bench at one corner: `signoff sim signoff/declivity.toml BENCH --corner tt`.
+`.ci/run` is the CI: it checks the tools, runs `make test`, prints the open items (signoff/pending, or
+"(none)") and the run's wall time, and fails when a test or a `signoff run` fails. While designing,
+run one bench at one corner: `signoff sim signoff/declivity.toml BENCH --corner tt`.
 
 ## Tools
 
@@ -121,19 +125,21 @@ bench at one corner: `signoff sim signoff/declivity.toml BENCH --corner tt`.
   Magic), LVS (Magic and Netgen) and extraction. Only a last line of `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that what failed is on the pending list (signoff/pending).
 - ngspice (45) with the SKY130 kit under $PDK_ROOT (sky130A: sky130_fd_pr devices, and
-  sky130_fd_sc_hd's inverter as the clk load).
+  sky130_fd_sc_hd's inverter as the clk load, extracted from the kit's layout).
 - Magic (8.3) with the kit's device generators, for the layout scripts; KLayout's Python (in
   $PYTHON_EXE) for the layout picture.
-- tclsh (8.6) for the measurement tests (tests/meas_test.tcl), make, bash.
-- Later: Icarus Verilog (the real-number model).
+- Icarus Verilog (13) for the real-number model, its testbench and the model bench.
+- tclsh (8.6) for the measurement tests, the model bench and the plot scripts; make, bash.
+- gnuplot (Debian's gnuplot-nox) for the plots and the model record, outside CI.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| osc/ | the circuit: one block a file (dcl_bias, dcl_ota, dcl_core, dcl_cmp_hi, dcl_cmp_lo, dcl_latch), the top declivity (the layout's LVS reference) and declivity_schematic (the same wiring with estimated wire loads) |
+| osc/ | the circuit: one block a file (dcl_bias, dcl_ota, dcl_core, dcl_cmp_hi, dcl_cmp_lo, dcl_latch), the top declivity (the layout's LVS reference) and declivity_schematic (the same wiring with wire loads taken from the extraction) |
 | layout/ | one Magic Tcl script a cell, lib.tcl (placing and wiring procedures), png.py (the picture) |
-| benches/ | ngspice decks: osc, osc_schematic, osc_leaves (a drawn leaf's own row), supply, startup, ota_loop, drift, jitter, headroom; blocks/ holds each comparator's and the latch's own bench; sweeps.toml configures the sweeps outside CI |
-| signoff/ | declivity.toml (kind models), declivity.limits.toml (an equal copy of the locked file), one kind-analog configuration for each drawn cell (dcl_*.toml, declivity_top.toml), pending (open items) |
-| tests/ | meas_test.tcl: known-answer tests of the benches' measurements; cases/ holds its cases and the stand-in fixture; faults/ the planted faults |
-| doc/ | design_notes.md (each design failure, cause and fix), design_review.rst (every review finding and its state), sweeps.md (crossings, start-up on mismatch, mc300), layout.png |
+| model/ | declivity.sv (the real-number model), declivity_run.sv (a free-running top), model_bench.tcl (the model bench), record.tcl (the long record) |
+| benches/ | ngspice decks: osc, osc_schematic, osc_leaves, supply, startup, ota_loop, drift, jitter, headroom; model/ holds the model bench's decks; blocks/ each comparator's and the latch's own bench; sweeps.toml and plots.toml configure the runs outside CI; plots.tcl and sensitivity.tcl make their documents |
+| signoff/ | declivity.toml (kind models), declivity.limits.toml (an equal copy of the locked file), one kind-analog configuration for each drawn cell (dcl_*.toml, declivity_top.toml), pending (open items, when there are any) |
+| tests/ | meas_test.tcl (known-answer tests of the benches' measurements), model_tb.sv (the model's testbench), model_bench_test.tcl and model_blocks_test.tcl (the model bench's tests); cases/ their cases and stand-ins; faults/ the planted faults |
+| doc/ | datasheet.md, blocks.md (each block), benches.md (each bench and its measurements), design_notes.md (each design failure, cause and fix), design_review.rst (every review finding and its state), sweeps.md, sensitivity.md and model_record.md (runs outside CI), the plots and layout.png |

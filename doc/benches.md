@@ -13,12 +13,13 @@ when a check fails.
 |---|---|
 | vdd | {vdd} through 1 ohm of supply network from vsup, whose current is the macro's alone |
 | vaux | the same voltage for what is not the macro (the bias generator and the clk load) |
-| vref | 0.6 V through 10 kohm, the chip's reference divider |
-| ibias | 2 uA into the pin from vaux, with 10 Mohm in parallel (the generator's output resistance) |
-| ramp | the PWM comparator's input gate (nfet W = 2, L = 0.5) and 50 fF of wire |
+| vref | 0.6 V (vref_in) through 10 kohm, the chip's reference divider |
+| ibias | 2 uA (ibias_in) into the pin from vaux, with 10 Mohm in parallel (the generator's output resistance) |
+| ramp | the PWM comparator's input gate (nfet W = 2, L = 0.5) and 50 fF (ramp_load) of wire |
 | clk | the kit's sky130_fd_sc_hd__inv_2 and 20 fF of wire |
 
-Each deck places the macro itself as `Xdut vdd 0 vref ibias ramp clk CELL`.
+Each deck places the macro itself as `Xdut vdd 0 vref ibias ramp clk CELL`. vref_in, ibias_in and
+ramp_load are parameters that only `make sensitivity` moves.
 
 ## osc, osc_schematic and osc_leaves
 
@@ -32,7 +33,9 @@ the period).
 The run starts from the operating point with only the ramp (at vl) and the latch's q (reset, switch
 off, clk high) set by .ic. Cycle 1 settles, and cycles 2 to 4, between rising clk edges 1 and 4 at
 vdd/2, are measured in benches/osc_measure.inc. Each figure is the worst of the three cycles unless
-the table says otherwise.
+the table says otherwise. The run is 1.6 us; when it holds fewer than four rising clk edges (a macro
+under about 2.6 MHz), it runs again for 4.4 us, so a slow macro prints its frequency and misses its
+row instead of voiding the run.
 
 | figure | measured as |
 |---|---|
@@ -209,6 +212,45 @@ run's temperature.
 | cmp_hi_enbw_mhz, cmp_hi_offset_mv, cmp_lo_offset_mv | cmp_hi's noise bandwidth and both trip offsets |
 | res_noise_ratio | the kit resistor's noise over 4kTR, 1 when poly resistors make noise in .noise |
 | jitter_fails | 0, or 1 when a check of the setup failed |
+
+## model
+
+A command bench (model/model_bench.tcl) that signoff runs once a corner with the configured netlist.
+It reads the top's own wiring capacitance on each inter-block net from the netlist (the flat top's
+parasitics on the net less those that the blocks' extractions hold on their ports; 9 fF on ramp at
+tt) and adds it to the block run as capacitors to ground. It then runs three simulations, any failure
+of which ends the bench with status 1:
+
+1. benches/model/blocks.sp: the extracted blocks wired as in the macro, with the latch's s_n driven
+   by a source instead of cmp_hi (cmp_hi drives a second latch input as its load). Pass 1 charges the
+   ramp from vl and finds when cmp_hi's output falls. Pass 2 fires the source at that time, so the
+   reset, cmp_lo, the latch and the next charge run as in the macro, and every parameter is read in
+   pass 2. vc is the voltage across C (ramp to vl).
+2. The model, model/declivity.sv, in Icarus with those parameters (model/declivity_run.sv), three
+   settling periods and ten measured.
+3. benches/model/macro.sp: the extracted macro in its fixture, four whole periods after two settling
+   ones.
+
+| parameter | measured in pass 2 as |
+|---|---|
+| slope | 0.8 (VH - VL) over the time vc takes from 10% to 90% of VH - VL |
+| vh, vlt, vl | v(vh), v(vlt), v(vl) when the ramp crosses vh on the next charge |
+| t_hi, t_hi_rec | ramp above vh to s_hi low; ramp below vh to s_hi high |
+| t_lo, t_lo_rec | ramp below vlt to r_n low; ramp above vlt to r_n high |
+| tau | from vc's fall: the time from 50% of its peak to vlt - vl, over ln(0.5 peak / (vlt - vl)) |
+| t_set | s_n low to the start of vc's exponential fall (the 50% time less tau ln 2) |
+| t_rst | r_n low to the switch-off seen on C: vc's straight line through 15 and 30 mV, back to 0 |
+| t_clk_f, t_clk_r | s_n low to clk low; r_n low to clk high |
+
+The bench prints the parameters, the model's period and frequency (freq_mhz), both duties, the
+transistors' period, and period_error_pct = 100 |T_model - T_transistors| / T_transistors.
+
+tests/model_blocks_test.tcl runs blocks.sp on stand-ins with known parameters
+(tests/cases/model_stubs.spice: ideal current into 30 pF, lossless lines of 7 and 4 ns as the
+comparators' delays, a 10 ohm switch, RC delays in the latch) and holds each printed parameter to
+its answer; a cmp_hi that never fires must give no parameter. tests/model_bench_test.tcl checks the
+period error in both orders, the figure parser against missing, garbled and repeated figures, and
+the wiring capacitance on a small netlist.
 
 ## headroom
 

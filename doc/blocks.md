@@ -60,13 +60,19 @@ schematic).
 
 ## dcl_core
 
-The PMOS mirror bank copies I_ref 1:1 into the timing capacitor and into the resistor string. Each leg
-(reference on rtop, capacitor on ramp, string on vh) is four units of W = 5, L = 4 at 2.5 uA, with
-dummies at the row ends. The string runs from vh through R2 (22 units) to vlt, R4 (2 units) to vl and
-R3 (3 units) to vss, all of one res_high_po_1p41 unit. C (four MIM units, ramp to vl) charges from vl,
-and its current returns through R3. C_vl (six MIM units, vl to vss) holds vl while the reset dumps the
-ramp node into it. The period is C (R2 + R4) times the mirror ratio, plus the comparator and reset
-delays.
+dcl_core holds the mirror bank, the threshold string and the timing capacitors. The OTA sets
+I_ref = vref / R1 in the reference leg (drain rtop), and the bank copies it 1:1 into the timing
+capacitor (I_C, drain ramp) and into the string (I_S, drain vh). Each leg is four units of W = 5, L = 4
+at 2.5 uA, with two dummies at each end of the row. The string runs from vh through R2 (22 units) to
+vlt, through R4 (2 units) to vl and through R3 (3 units) to vss. C (four MIM units, ramp to vl) returns
+to vl, so I_C also flows through R3:
+
+    VL = (I_S + I_C) R3,   VH - VL = I_S (R2 + R4),   vlt - VL = I_S R4
+    T  = C (VH - VL) / I_C + t_d = C (R2 + R4) (k_S / k_C) + t_d
+
+I_C R3 drops out of the period. R1 is 18 of the same res_high_po_1p41 units, so at vref = 0.6 V we
+get VL = 0.2 V, VH - VL = 0.8 V and vlt - VL = 67 mV, and every level is a resistor ratio. C_vl (six
+MIM units, vl to vss) holds vl while the reset dumps the ramp node's own capacitance into it.
 
 | port | dir | function |
 |---|---|---|

@@ -167,3 +167,12 @@ BENCH --corner C` unless a note says otherwise.
 - Cause: its [[cell]] set layout = "", which leaves nothing to extract, so the kit's SPICE stood.
 - Fix: layout points at the kit's GDS; the runs now take the inverter's extraction (osc at tt:
   3.941 MHz, unchanged to four digits).
+
+## 14. A slow macro gave osc no figure at all
+- Seen: with the capacitor-leg fault planted (one drain strip of the capacitor leg on vdd, both views),
+  osc at tt ran the macro at 2.06 MHz, and its 1.6 us run held only three rising clk edges; the fourth
+  edge's measure failed, the run was void and freq_typ had no value, so the fault was not caught.
+- Cause: osc_measure.inc ran a fixed 1.6 us, enough for four edges down to about 2.6 MHz only.
+- Fix: osc counts the rising clk edges of its first run and, with fewer than four, runs again for
+  4.4 us (down to about 1 MHz). Runs of the working macro are unchanged; the measurement tests gained
+  the case osc_slow_macro (2.08 MHz).
