@@ -5,7 +5,7 @@ Every finding of the project's design reviews: R1 to R8 from the review of the p
 second review of the plan, R9 to R12 from the review of the first transistor cut and of the layout,
 extraction and model plan. State is one of: shown (a test or run shows the fix holds), open (not yet
 shown), missed (shown not to hold, with its figure). "CI" means `signoff run signoff/declivity.toml`
-as `.ci/run` makes it, on commit listed in the README's results; its rows run on the extracted macro
+as `.ci/run` makes it, on the commit that the README's results name; its rows run on the extracted macro
 (osc, supply, startup, drift), on the leaves' extractions (ota_loop, jitter) or on the schematic
 (osc_schematic, headroom), as each entry says. Figures of runs outside CI name their make target.
 
@@ -149,4 +149,4 @@ as `.ci/run` makes it, on commit listed in the README's results; its rows run on
        (capacitor_leg_strip_to_vdd) patches dcl_core's schematic and layout script together, so LVS
        stays clean and the extracted freq_typ sees it (design note 14 for the bench's range).
      - [[fault]] entries in signoff/declivity.toml and signoff/dcl_core.toml (CI).
-     - shown: FAULTSTATE
+     - shown: all three caught in CI (LVS; ramp_dip_schematic 5.47 mV; freq_typ 2.062 MHz).

@@ -32,54 +32,43 @@ Magic Tcl from the kit's device generators (280 x 156 um, 0.044 mm2).
 
 ## Results
 
-The extracted figures are from one run: `.ci/run` in a fresh clone of commit 89b34a4 on 2026-12-25
-(`signoff run` on every configuration in signoff/, 15 min 57 s of wall time in all; the same figures as the earlier run of 2cfc13d, whose circuit and layout are the same). In that run osc,
-supply, startup and drift simulate signoff's extraction of the drawn top (every block and the top's
-wiring, capacitance only, with the kit inverter of the clk load extracted too), ota_loop and jitter the
-leaves' extractions, and osc_schematic and headroom the schematic (declivity_schematic: the transistor
-netlists of osc/ with wire loads estimated from the extraction). The schematic figures of rows that CI
-runs extracted come from `signoff sim signoff/declivity.toml osc supply startup drift --schematic` with
-the four benches pointed at declivity_schematic (a scratch copy, same commit), and `signoff sim ...
-ota_loop jitter --schematic`. "Worst" is over the corners tt, ss, ff and ss_lowrc, at -40 and 125 C
-where a row asks. Verdict: `SIGNOFF OPEN`, the model's row being the one open item
-(signoff/pending); each drawn cell's own configuration and the top's give `SIGNOFF PASS`.
+doc/datasheet.md has the full figures, the model and the plots. The figures below are from one run:
+`.ci/run` in a fresh clone of commit 5f6e1a1 on 2026-12-25 (`make test`: the measurement and model
+tests, the layout, then `signoff run` on every configuration in signoff/; 20 min 33 s of wall time).
+In that run osc, supply, startup, drift and the model bench simulate signoff's extraction of the drawn
+top (every block and the top's wiring, capacitance only, with the clk load's kit inverter extracted
+from the kit's layout), ota_loop and jitter the leaves' extractions, and osc_schematic and headroom the
+schematic (declivity_schematic: the transistor netlists of osc/ with wire loads taken from the
+extraction). "Worst" is over the corners tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
+Every configuration ends in `SIGNOFF PASS`; signoff/pending is empty.
 
-| row | limit | schematic, worst | extracted, worst (where) | CI view |
-|---|---|---|---|---|
-| freq_typ | 3.8 to 4.2 MHz, tt | 4.062 MHz | 3.941 MHz | extracted |
-| freq_typ_schematic | 3.8 to 4.2 MHz, tt | 4.062 MHz | - | schematic |
-| freq_corners | 2.8 to 5.6 MHz | 3.066 to 5.429 MHz | 2.990 (ss, 125 C) to 5.234 MHz (ff, -40 C) | extracted |
-| supply_change | at most 1.5% | 0.273% | 0.495% (ss_lowrc, -40 C) | extracted |
-| ramp_nonlinearity | at most 2% | 0.224% | 0.285% (ss, -40 C) | extracted |
-| max_duty | at least 92% | 96.10% | 94.03% (ss_lowrc, 125 C) | extracted |
-| freq_sigma | sigma/mean at most 0.015 | 0.0072 (30 samples, tt) | - | schematic |
-| supply_current | at most 250 uA, tt | 65.4 uA | 62.6 uA | extracted |
-| ota_phase_margin | at least 45 deg | 62.3 deg (ss, -40 C) | 64.5 deg (ss, -40 C) | leaves extracted |
-| startup | 0 stuck starts | 0 | 0 of 9 cases at each corner | extracted |
-| model_agreement | at most 2% | not built (pending) | not built | - |
-| temp_drift (stretch) | at most 10% | 8.62% | 8.84% (tt) | extracted |
-| period_jitter (stretch) | at most 250 ps rms | 183 ps, an estimate | 97 ps (tt), an estimate from .noise | leaves extracted |
-| ramp_valley (project) | 0.15 to 0.25 V | 0.184 to 0.189 V | 0.185 to 0.190 V | extracted |
-| ramp_peak (project) | 0.9 to 1.1 V | 1.006 to 1.019 V | 1.010 to 1.027 V | extracted |
-| ramp_dip (project) | at most 2 mV | 0 mV | 0 mV | extracted |
-| ramp_dip_schematic (project) | at most 2 mV, tt | 0 mV | - | schematic |
-| ramp_slope (project) | at most 5% | 2.45% (ff, -40 C) | 1.84% (ss_lowrc, -40 C) | extracted |
-| headroom_* (project, six rows) | VDS - VDsat at least 0.1 V | least 0.110 V (OTA tail, ss, -40 C) | - | schematic |
+| row | limit | worst (where) | view |
+|---|---|---|---|
+| freq_typ | 3.8 to 4.2 MHz, tt | 3.941 MHz | extracted |
+| freq_typ_schematic | 3.8 to 4.2 MHz, tt | 4.062 MHz | schematic |
+| freq_corners | 2.8 to 5.6 MHz | 2.990 (ss, 125 C) to 5.234 MHz (ff, -40 C) | extracted |
+| supply_change | at most 1.5% | 0.495% (ss_lowrc, -40 C) | extracted |
+| ramp_nonlinearity | at most 2% | 0.285% (ss, -40 C) | extracted |
+| max_duty | at least 92% | 94.03% (ss_lowrc, 125 C) | extracted |
+| freq_sigma | sigma/mean at most 0.015 | 0.0072 (30 samples, tt) | schematic |
+| supply_current | at most 250 uA, tt | 62.6 uA | extracted |
+| ota_phase_margin | at least 45 deg | 64.5 deg (ss, -40 C) | leaves extracted |
+| startup | 0 stuck starts | 0 of 9 cases at each corner | extracted |
+| model_agreement | at most 2% | 0.136% (ss_lowrc) | model against extracted |
+| temp_drift (stretch) | at most 10% | 8.84% (tt) | extracted |
+| period_jitter (stretch) | at most 250 ps rms | 95 ps (tt), an estimate from .noise | leaves extracted |
+| ramp_valley (project) | 0.15 to 0.25 V | 0.185 to 0.190 V | extracted |
+| ramp_peak (project) | 0.9 to 1.1 V | 1.010 to 1.027 V | extracted |
+| ramp_dip (project) | at most 2 mV | 0 mV | extracted |
+| ramp_dip_schematic (project) | at most 2 mV, tt | 0 mV | schematic |
+| ramp_slope (project) | at most 5% | 1.84% (ss_lowrc, -40 C) | extracted |
+| headroom_* (project, six rows) | VDS - VDsat at least 0.1 V | least 0.110 V (OTA tail, ss, -40 C) | schematic |
 
-The same CI run's other figures, extracted: clk-low time 9.1 to 12.9 ns (the 8 ns budget is missed:
-doc/design_notes.md, note 10); vl's bounce during the reset 20 to 27 mV (budget 150 mV); q falls
-0.10 to 0.19 ns after r_n at both supplies, with s_n already high; OTA loop UGF 1.2 to 2.2 MHz with 46
-to 51 dB of loop gain; slowest start 1307 ns, from a supply ramp. The planted faults (a mirror drain
-strip on the wrong leg in dcl_core's layout; clk taken from the latch state qb) are both caught. The
-two jitter estimates differ by a factor of two: the bench printed cmp_hi's noise bandwidth at its trip
-point as 23.6 MHz on the schematic and 2.2 MHz on the extraction, which weights the threshold noise;
-why the extracted comparator's band is ten times narrower has not been looked into. Neither figure
-is a periodic noise analysis.
-
-Outside CI (doc/sweeps.md): `make crossings` (every block's bench at the four crossings, schematic)
-and `make startup-mc` (180 start-up cases on 20 mismatch samples at ss: none stuck) ran on the circuit
-before the layout; `make mc300` on the drawn circuit's schematic (300 samples at tt and 300 at ss, all
-running whole periods, sigma/mean 0.0077 and 0.0090).
+The planted faults are all caught in that run: a mirror drain strip on the wrong leg in dcl_core's
+layout (LVS), clk taken from the latch state qb (ramp_dip_schematic, 5.47 mV), and one drain strip of
+the capacitor leg on vdd in dcl_core's schematic and layout together (freq_typ, 2.062 MHz). Design
+budgets missed with no limit at stake (clk low time, the comparators' delays) are listed in the
+datasheet's last section and in doc/design_notes.md.
 
 ## Layout
 
