@@ -211,7 +211,10 @@ the closed form within 2 ps. It also checks that the period does not move with v
 restarts after a supply dip.
 
 `make record` runs the model for 10,000 periods at the tt parameters, with the jitter bench's estimate
-as a seeded random period error (doc/model_record.md, doc/plot_period_hist.png).
+as a seeded random period error (doc/model_record.md, doc/plot_period_hist.png). Its run of 2026-12-25
+on commit b01bf58 gave a mean period of 253.53 ns, periods from 253.19 to 253.87 ns with the 95 ps rms
+error put in, and a duty of 95.78 to 95.79%: model figures, whose spread is the estimate's by
+construction.
 
 ## Changes from the published form
 
