@@ -11,8 +11,9 @@ BENCH --corner C` unless a note says otherwise.
 - Cause: pfet_01v8 needs about 1.19 V source-gate even at 0.06 uA per square at -40 C; 0.3 + 1.19
   leaves 0.13 V under 1.62 V for the tail.
 - Fix: the pair compares fb, a tap one third up R1 (12 units above, 6 below), with vref / 3 from a
-  three-unit divider. rtop still sits at vref and I_ref = vref / R1; the tail keeps 0.235 V at the same
-  corner. This departs from the plan's vref / 2 (review R1) in the same direction, further.
+  three-unit divider. rtop still sits at vref and I_ref = vref / R1; the tail kept 0.235 V at the same
+  corner then, and keeps 0.215 V (0.110 V over VDsat) in the drawn circuit (headroom, CI run of
+  5f6e1a1). This departs from the plan's vref / 2 (review R1) in the same direction, further.
 
 ## 2. OTA phase margin just under 60 degrees at ss, -40 C
 - Seen: ota_loop gave 59.9 degrees at ss, -40 C with a W=20 L=20 gate capacitor on pg (the row asks 45,
