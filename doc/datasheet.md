@@ -219,7 +219,8 @@ construction.
 ## Changes from the published form
 
 The circuit follows the charge-and-dump oscillator of "Analysis and Design of a CMOS Sawtooth
-Oscillator" (its circuit and analysis sections). It was moved to a 1.8 V process and 4 MHz, with these
+Oscillator" (section 1, "Design of the sawtooth oscillator", and section 2, "Design of the sawtooth
+oscillator circuit"). It was moved to a 1.8 V process and 4 MHz, with these
 changes:
 
 | published form | here | reason |
