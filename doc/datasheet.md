@@ -149,7 +149,9 @@ the PWM comparator's input and its wiring belong in the chip's budget for the ra
 model/declivity.sv is a timed real-number SystemVerilog model of the ramp and clk for the chip's
 simulations. It computes each threshold crossing from the slope (no fixed time step), resolves an
 unknown latch state as the reset-dominant latch does, and scales every level and the slope with vref.
-The ramp output is refreshed every STEP ns for waveforms only.
+The ramp output is refreshed every STEP ns for waveforms only. vdd only powers the model: its period
+does not follow the supply, which moves the macro's by at most 0.5% over 1.62 to 1.98 V, and
+temperature and process enter only through the parameters of the corner.
 
 | port | type | |
 |---|---|---|
