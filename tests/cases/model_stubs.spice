@@ -1,4 +1,4 @@
-* Stand-ins for the blocks, for the model bench's measurement tests (tests/model_blocks_test.tcl)
+* STAND-INS OF THE BLOCKS
 
 .func hi(x, vdd) {0.5 + 0.5*tanh(50*(x - vdd/2))}
 

@@ -40,7 +40,7 @@ top (every block and the top's wiring, capacitance only, with the clk load's kit
 from the kit's layout), ota_loop and jitter the leaves' extractions, and osc_schematic and headroom the
 schematic (declivity_schematic: the transistor netlists of osc/ with wire loads taken from the
 extraction). "Worst" is over the corners tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
-Every configuration ends in `SIGNOFF PASS`; signoff/pending is empty.
+Every configuration ends in `SIGNOFF PASS`; signoff/pending holds no row.
 
 | row | limit | worst (where) | view |
 |---|---|---|---|
@@ -129,6 +129,6 @@ run one bench at one corner: `signoff sim signoff/declivity.toml BENCH --corner 
 | layout/ | one Magic Tcl script a cell, lib.tcl (placing and wiring procedures), png.py (the picture) |
 | model/ | declivity.sv (the real-number model), declivity_run.sv (a free-running top), model_bench.tcl (the model bench), record.tcl (the long record) |
 | benches/ | ngspice decks: osc, osc_schematic, osc_leaves, supply, startup, ota_loop, drift, jitter, headroom; model/ holds the model bench's decks; blocks/ each comparator's and the latch's own bench; sweeps.toml and plots.toml configure the runs outside CI; plots.tcl and sensitivity.tcl make their documents |
-| signoff/ | declivity.toml (kind models), declivity.limits.toml (an equal copy of the locked file), one kind-analog configuration for each drawn cell (dcl_*.toml, declivity_top.toml), pending (open items, when there are any) |
+| signoff/ | declivity.toml (kind models), declivity.limits.toml (an equal copy of the locked file), one kind-analog configuration for each drawn cell (dcl_*.toml, declivity_top.toml), pending (open items: none now) |
 | tests/ | meas_test.tcl (known-answer tests of the benches' measurements), model_tb.sv (the model's testbench), model_bench_test.tcl and model_blocks_test.tcl (the model bench's tests); cases/ their cases and stand-ins; faults/ the planted faults |
 | doc/ | datasheet.md, blocks.md (each block), benches.md (each bench and its measurements), design_notes.md (each design failure, cause and fix), design_review.rst (every review finding and its state), sweeps.md, sensitivity.md and model_record.md (runs outside CI), the plots and layout.png |

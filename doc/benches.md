@@ -27,8 +27,8 @@ These run the macro to steady state and measure three whole periods. osc runs `d
 configured (extracted once drawn), osc_schematic runs `declivity_schematic`, and osc_leaves runs the
 top's schematic with one leaf extracted. Each drawn leaf's own configuration lists that leaf alone, so
 signoff drops the deck's copy of it and puts in its extraction. The top there is declivity_schematic
-with its wire loads, so the leaf's own wiring on the top's nets counts twice (for the core about 4% of
-the period).
+with its wire loads, so the leaf's own wiring on the top's nets counts twice (for the core about 4.5%
+of the period: 3.764 against 3.942 MHz at tt, design note 9).
 
 The run starts from the operating point with only the ramp (at vl) and the latch's q (reset, switch
 off, clk high) set by .ic. Cycle 1 settles, and cycles 2 to 4, between rising clk edges 1 and 4 at

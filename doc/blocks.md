@@ -35,9 +35,9 @@ is 18 string units, 60 kohm at tt, which gives 10 uA. The output drives the mirr
 
 The pair compares at vref/3 = 0.2 V because pfet_01v8 needs about 1.19 V of source-gate voltage at
 -40 C even in weak inversion. At vref/2 (0.3 V) the tail kept only 0.135 V against a VDsat of 0.097 V
-at ss, 1.62 V, -40 C. At 0.2 V it keeps 0.215 V, 0.110 V over VDsat. At the other end, ff, 125 C and
-1.98 V, the output-side pair still keeps 0.30 V over VDsat with pg at 0.84 V (headroom bench,
-schematic).
+at ss, 1.62 V, -40 C (schematic, design note 1). At 0.2 V it keeps 0.215 V, 0.110 V over VDsat, and
+at the other end, ff, 125 C and 1.98 V, the output-side pair still keeps about 0.3 V over VDsat with pg at
+0.84 V (headroom bench, schematic, CI run of 5f6e1a1: 0.29 V).
 
 - The feedback is negative. A rise of fb lowers the diode-side current, so the sink on pg falls, pg
   rises and I_ref falls.
@@ -47,8 +47,9 @@ schematic).
 - R1 is built of the string's unit, so that VH and VL are resistor ratios over process and
   temperature.
 - MCC, a pfet gate of W = 30, L = 20 (about 4.5 pF in inversion) from pg to vdd, sets the dominant
-  pole. It gives 60 degrees of phase margin or more at every corner and both temperature ends, where
-  W = 20 gave 59.9 degrees at ss, -40 C. It returns to vdd, so that pg follows the supply and the
+  pole. It gives 64.5 degrees of phase margin or more at every corner and both temperature ends
+  (ota_loop, leaves extracted, CI run of 5f6e1a1), where W = 20 gave 59.9 degrees at ss, -40 C
+  (schematic, design note 2). It returns to vdd, so that pg follows the supply and the
   mirror's source-gate voltage stays put.
 
 | port | dir | function |
@@ -121,7 +122,8 @@ below inn (vlt) and high otherwise. It is a two-stage amplifier with a PMOS pair
 - The pair's bulk is tied to its tail in a well of its own, so the body effect does not raise |Vt| at
   the 0.2 V input. W/L = 40/0.25 runs it in weak inversion, which keeps the source-gate voltage low.
 - The loads are W/L = 3/1. W = 2 was faster (a falling delay of 4.5 ns against 5.5 ns at tt), but its
-  higher VGS left the pair only 0.097 V over VDsat at ff, 125 C. W = 4 cost another 1.1 ns.
+  higher VGS left the pair only 0.097 V over VDsat at ff, 125 C. W = 4 cost another 1.1 ns (cmp_lo
+  block bench and headroom bench, schematic, design note 6).
 - In the second stage MN5 and MN6 copy o1's diode 2:1 against the 8 uA source MS1 to MS4, so both
   carry 8 uA at balance and the stage adds no systematic offset. Node o2 rises when inp falls below
   inn.
@@ -182,12 +184,14 @@ resolves in one or two gate delays.
 - The driver from q through g1 to gsw tapers about 3 a stage (6 fF, 13 fF, then the 40 fF switch
   gate).
 - The switch is W = 30, L = 0.15 in six fingers. R_on is 54 ohm at ss, 1.62 V, -40 C with its source
-  at 0.45 V (vl plus bounce), so R_on C is 0.17 ns against a limit of 80 ohm and 0.25 ns. Off, it
-  loads the ramp with about 18 fF (11 fF of junction, 7 fF of overlap).
+  at 0.45 V (vl plus bounce), so R_on C is 0.17 ns against a limit of 80 ohm and 0.25 ns (an .op of
+  the switch alone on the schematic when it was sized; the model bench reads R_on C as 0.09 to 0.12 ns
+  extracted, CI run of 5f6e1a1). Off, it loads the ramp with about 18 fF (11 fF of junction, 7 fF of
+  overlap), estimated from its junction areas and the kit's overlap capacitance.
 - clk is taken from the switch gate through three inverters, so that it rises only once the switch is
   off and its channel charge (about 7 mV) is in the ramp. The on-time then starts at the ramp's
   valley. Taken from qb, clk rose about 1 ns before the switch opened, and the ramp fell 9 mV after
-  clk rose. The first inverter is skewed low (nfet 1, pfet 0.42) and flips only when gsw is below
+  clk rose (osc at tt, schematic, design note 3). The first inverter is skewed low (nfet 1, pfet 0.42) and flips only when gsw is below
   about 0.6 V, where the switch (source at vl, 0.2 V) is off.
 
 ## declivity and declivity_schematic
@@ -200,8 +204,8 @@ the same inner nets (such as xdut.xlatch.q) in both.
 Each wire load is the extracted wiring capacitance of its net in the drawn macro (signoff's extraction
 of declivity at tt, C only, rounded), the leaves' wiring on that net included. Loads to vdd are lumped
 to vss, except on pg, whose load to vdd is part of the reference loop. Wiring inside a leaf that never
-reaches the top (the comparators' inner nodes) is not included, so the schematic runs about 2% faster
-than the extraction.
+reaches the top (the comparators' inner nodes) is not included, so the schematic runs about 3% faster
+than the extraction (4.062 against 3.941 MHz at tt, CI run of 5f6e1a1).
 
 | port | dir | level |
 |---|---|---|

@@ -9,7 +9,8 @@ supply, vref and R1 cancel:
 
     T = C (VH - VL) / I_C + t_d = C (R2 + R4) (k_S / k_C) + t_d
 
-t_d is cmp_hi's delay plus the reset pulse, about 23 ns or 9% of T at tt (extracted).
+t_d is cmp_hi's delay plus the reset pulse, about 23 ns or 9% of T at tt
+(the model bench's delays, extracted blocks, CI run of 5f6e1a1).
 
 ```
             vref 0.6 V   ibias 2 uA
@@ -229,7 +230,7 @@ changes:
 |---|---|---|
 | 4 V supply, 0.5 um process | 1.62 to 1.98 V, SKY130 1.8 V devices | the chip's core supply |
 | 1.25 V reference, NMOS follower sets the current | vref 0.6 V, a 5T OTA drives the PMOS mirror gate | neither 1.25 V nor a follower's VGS fits under 1.62 V |
-| 50 pF, 262 kHz | 2.5 pF MIM timing capacitor, 4 MHz | the converter's switching frequency |
+| 50 pF, 262 kHz | 2.5 pF MIM timing capacitor (four 0.63 pF units, kit model at tt), 4 MHz | the converter's switching frequency |
 | a current sink discharges C to ground, so the valley depends on loop delay times slope | an NMOS switch shorts C to vl, and cmp_lo's threshold vlt sits 65 mV above vl | at 4 MHz the loop delay times the slope is tens of mV and moves with the supply; shorting C makes the valley vl itself, keeping the 0.2 V floor that the PWM needs for 0% duty |
 | thresholds from one divider | one string with taps vh, vlt and vl | vlt ends the reset pulse |
 | the error amplifier compares at Vref | the OTA compares at vref / 3 (on-chip divider, tap one third up R1) | a PMOS pair at 0.6 V leaves its tail no headroom at 1.62 V and -40 C |
@@ -237,7 +238,7 @@ changes:
 
 ## Unmet and pending
 
-Every row of the specification is met in the CI run above, and signoff/pending is empty; every drawn
+Every row of the specification is met in the CI run above, and signoff/pending holds no row; every drawn
 cell and the top pass DRC, LVS and extraction, and the three planted faults are caught. Design budgets
 that are missed, with no limit of the specification at stake:
 
