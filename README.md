@@ -40,7 +40,9 @@ top (every block and the top's wiring, capacitance only, with the clk load's kit
 from the kit's layout), ota_loop and jitter the leaves' extractions, and osc_schematic and headroom the
 schematic (declivity_schematic: the transistor netlists of osc/ with wire loads taken from the
 extraction). "Worst" is over the corners tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
-Every configuration ends in `SIGNOFF PASS`; signoff/pending holds no row.
+Every configuration ends in `SIGNOFF PASS`; signoff/pending holds no row. A second `.ci/run`, in a
+fresh clone of commit 7782a42 with the locked files beside it (so the lock check ran too; 14 min 26 s),
+ended the same way with the same figures; only documents and signoff/pending's comment had changed.
 
 | row | limit | worst (where) | view |
 |---|---|---|---|
