@@ -1,16 +1,23 @@
-.subckt dcl_latch vdd vss s_n r_n ramp vl clk
+.subckt dcl_latch vdd vss s_n sreq r_n pb ramp vl clk armed
 
 * RESET INVERTER
 XMrp rb r_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2x the nfet for equal edges
 XMrn rb r_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ rb rise starts the reset: 8 fF in about 40 ps
 
-* AOI21 SET GATE
-XMa1p na rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ series head, 2x the s_n pfet so that s_n sets the edge
+* SYNC REQUEST INVERTER
+XMsp sqn sreq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMsn sqn sreq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sqn fall starts the set: 5 fF in about 60 ps at ss
+
+* AOI31 SET GATE
+* q = not (rb + qb s_n sqn): s_n low or sreq high sets, but only while r_n is high.
+XMa1p na rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ series head, 2x the input pfets so that the input sets the edge
 XMa2p q s_n na vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ s_n input: n 1 + p 2, the load the comparators are sized for
 XMa3p q qb na vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ hold: keeps q high once qb has fallen
+XMa4p q sqn na vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sync request input
 XMa1n q rb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ reset wins: alone to vss, beats the set pull-up (4 in series with 2)
 XMa2n q qb nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ hold keeper, never the reset edge
-XMa3n nd s_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ s_n input
+XMa3n nd s_n ne vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ s_n input
+XMa4n ne sqn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sync request input
 
 * NAND2 RESET GATE
 * q's nfet sits next to the output, because q is the late input on set.
@@ -38,7 +45,18 @@ XMc1p c1 gsw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1
 XMc1n c1 gsw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58     $ strong pull-down: c1 falls as soon as gsw rises (clk falls early in the reset)
 XMc2p c2 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58      $ middle stage: taper 3 towards the output stage
 XMc2n c2 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58   $ middle stage
-XMc3p clk c2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58      $ clk rise into inv_2 + 20 fF + wire (~30 fF): ~0.15 ns 10-90% at ss
+XMc3p clk c2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58      $ clk rise into inv_2, 20 fF, the logic's clk pins and wire (about 60 fF): 0.33 ns 10-90% at ss, -40 C
 XMc3n clk c2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58  $ clk fall: matched to the rise
+
+* ARMED TIMER
+* A bias-set current into a MIM capacitor that c2 (high while clk is low) holds at vss. armed rises
+* when the capacitor reaches the first inverter's threshold, about 30 ns after clk rises.
+XMtp ta pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1 uA, half a pb unit
+XCt ta vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, with about 6 fF of gates and junctions on ta: 30 ns at tt
+XMtn ta c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ reset: empties ta in about 0.2 ns
+XMt1p tb ta vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ L 0.5 limits the crowbar current while ta rises slowly
+XMt1n tb ta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMt2p armed tb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the logic's input and 15 fF of wire
+XMt2n armed tb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 .ends dcl_latch

@@ -19,6 +19,12 @@ XRD3_3 rd3_2  rd3_3 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRD3_4 rd3_3  rd3_4 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRD3_5 rd3_4  vss   vss sky130_fd_pr__res_high_po_0p35 l=40
 
+* VTHRD BYPASS
+* vthrd sits 133 kohm up the divider, and the output-side pair's gates couple vdd into it through
+* their n-well: pg then tracked a supply ripple at 1 to 4 MHz only to 91% and the mirror currents
+* moved 0.7% per 10 mV. Held here, pg tracks to 98%.
+XCTH vthrd vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: 270 ns with the divider, under a ripple period of 1 MHz
+
 * R1, FB ONE THIRD UP
 * R1 is built of string units, so that VH and VL are resistor ratios over process and temperature.
 XR1_1  rtop  r1_1  vss sky130_fd_pr__res_high_po_1p41 l=13.25 $ 12 units above fb
