@@ -27,6 +27,16 @@ module declivity_run #(
   real  vref = VREF;
   real  ramp;
   logic clk;
+  real  islope;
+  logic locked;
+
+  // sync idle, and a reset at the start: the code runs at 32 from the first clk fall
+  logic sync = 1'b0;
+  logic rst_n;
+  initial begin
+    #0.01 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+  end
 
   declivity #(
       .SLOPE(SLOPE), .VH(VH), .VLT(VLT), .VL(VL), .T_HI(T_HI), .T_LO(T_LO),
@@ -34,7 +44,8 @@ module declivity_run #(
       .T_CLK_F(T_CLK_F), .T_CLK_R(T_CLK_R), .RAMP_INIT(0.0), .Q_INIT(1'b0),
       .JITTER_PS(JITTER_PS), .SEED(SEED)
   ) dut (
-      .vdd(vdd), .vref(vref), .ramp(ramp), .clk(clk)
+      .vdd(vdd), .vref(vref), .ramp(ramp), .clk(clk), .sync(sync), .rst_n(rst_n),
+      .islope(islope), .locked(locked)
   );
 
   // HISTOGRAM

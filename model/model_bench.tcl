@@ -70,6 +70,35 @@ proc mb::wire_caps {netlist top ports nets} {
     return $extra
 }
 
+# whether the configured netlist holds the top as signoff's extraction (else its schematic, which has
+# no wiring of its own)
+proc mb::top_extracted {netlist top} {
+    return [regexp -line "^\\*\\s*$top, extracted by" $netlist]
+}
+
+# whether a subcircuit of the netlist holds any capacitor
+proc mb::has_caps {netlist cell} {
+    set inside 0
+    foreach line [split $netlist \n] {
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] == 0} continue
+        set key [string tolower [lindex $f 0]]
+        if {$key eq ".subckt"} { set inside [expr {[lindex $f 1] eq $cell}]; continue }
+        if {$key eq ".ends"} { set inside 0; continue }
+        if {$inside && [string match c* $key]} { return 1 }
+    }
+    return 0
+}
+
+# the cell that a deck's Xdut instantiates
+proc mb::dut {deck} {
+    set fd [open $deck]
+    set text [read $fd]
+    close $fd
+    if {![regexp -line {^Xdut\s.*\s(\S+)\s*$} $text -> cell]} { error "no Xdut line in $deck" }
+    return $cell
+}
+
 proc mb::spice_number {text} {
     set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
     set t [string tolower $text]
@@ -136,13 +165,23 @@ proc mb::main {} {
         dcl_core {pg pg rtop rtop ramp ramp vh vh vlt vlt vl vl}
         dcl_cmp_hi {inp ramp inn vh nb nb out s_n}
         dcl_cmp_lo {inp ramp inn vlt pb pb out r_n}
-        dcl_latch {s_n s_n r_n r_n ramp ramp vl vl clk clk}
+        dcl_latch {s_n s_n r_n r_n pb pb ramp ramp vl vl clk clk}
+        dcl_slope {ramp ramp clk clk pb pb}
     }
-    set wires [mb::wire_caps $netlist declivity $ports $nets]
-    set extra "* TOP WIRING (from the extracted top)"
+    set top [mb::dut $root/benches/model/macro.sp]
+    if {[mb::top_extracted $netlist $top] || [mb::has_caps $netlist $top]} {
+        set wires [mb::wire_caps $netlist $top $ports $nets]
+        set extra "* TOP WIRING (from $top)"
+    } else {
+        set wires [dict create]
+        foreach net $nets { dict set wires $net 0.0 }
+        set extra "* TOP WIRING (none: $top is a schematic with no wire loads)"
+    }
     foreach net $nets {
         set node [expr {$net eq "s_n" ? "s_hi" : $net}]
-        append extra "\nCwire_$net $node 0 [format %.4g [dict get $wires $net]]"
+        if {[dict get $wires $net] > 0} {
+            append extra "\nCwire_$net $node 0 [format %.4g [dict get $wires $net]]"
+        }
     }
 
     # block runs

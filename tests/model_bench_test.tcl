@@ -76,5 +76,14 @@ check "vh wiring"   [dict get $w vh] 5e-15 1e-9
 check "vl wiring"   [dict get $w vl] 0.0
 check_error "no top" {mb::wire_caps $netlist other {} {ramp}} "no parasitic capacitors of other on ramp"
 
+# VIEW OF THE TOP
+check "extracted top" [mb::top_extracted "* top, extracted by Magic\n.subckt top a\n.ends top" top] 1
+check "schematic top" [mb::top_extracted "* top\n.subckt top a\n.ends top" top] 0
+check "other cell"    [mb::top_extracted "* leaf, extracted by Magic\n.subckt top a\n.ends top" top] 0
+check "caps in top"   [mb::has_caps $netlist top] 1
+check "caps in leaf"  [mb::has_caps $netlist leaf] 1
+check "no caps"       [mb::has_caps ".subckt top a\nX1 a b cell\n.ends top" top] 0
+check "no such cell"  [mb::has_caps $netlist other] 0
+
 puts "model_bench_test: $checks checks, $failures failed"
 exit [expr {$failures > 0}]

@@ -19,13 +19,23 @@ module start_case #(
   real  vref = VREF;
   real  ramp;
   logic clk;
+  real  islope;
+  logic locked;
+  logic sync = 1'b0;
+  logic rst_n;
+
+  initial begin
+    #0.01 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+  end
 
   declivity #(
       .SLOPE(SLOPE), .VH(VH), .VLT(VLT), .VL(VL), .T_HI(T_HI), .T_LO(T_LO),
       .T_HI_REC(T_HI_REC), .T_LO_REC(T_LO_REC), .TAU(TAU), .T_SET(T_SET), .T_RST(T_RST),
       .T_CLK_F(T_CLK_F), .T_CLK_R(T_CLK_R), .RAMP_INIT(RAMP_INIT), .Q_INIT(Q_INIT)
   ) dut (
-      .vdd(vdd), .vref(vref), .ramp(ramp), .clk(clk)
+      .vdd(vdd), .vref(vref), .ramp(ramp), .clk(clk), .sync(sync), .rst_n(rst_n),
+      .islope(islope), .locked(locked)
   );
 
   real    t_last, t_fall, per, high;
@@ -90,7 +100,16 @@ module power_case (
   real  vref = 0.6;
   real  ramp;
   logic clk;
+  real  islope;
+  logic locked;
+  logic sync = 1'b0;
+  logic rst_n;
   real  t_on, t_last;
+
+  initial begin
+    #0.01 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+  end
   integer rises = 0;
   logic   reset_seen = 1'b0;
 
@@ -99,7 +118,8 @@ module power_case (
       .T_HI_REC(T_HI_REC), .T_LO_REC(T_LO_REC), .TAU(TAU), .T_SET(T_SET), .T_RST(T_RST),
       .T_CLK_F(T_CLK_F), .T_CLK_R(T_CLK_R), .RAMP_INIT(0.5), .Q_INIT(1'bx)
   ) dut (
-      .vdd(vdd), .vref(vref), .ramp(ramp), .clk(clk)
+      .vdd(vdd), .vref(vref), .ramp(ramp), .clk(clk), .sync(sync), .rst_n(rst_n),
+      .islope(islope), .locked(locked)
   );
 
   initial begin
