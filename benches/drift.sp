@@ -1,8 +1,9 @@
 drift: frequency of the macro at -40, 27 and 125 C, at typical process and supply
 .include benches/fixture.spice
-Xdut vdd 0 vref ibias ramp clk declivity
-* ramp at vl, latch reset
-.ic v(ramp)=0.2 v(xdut.xlatch.q)=0
+Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
+* Ramp at vl, latch set: clk starts low, and with rst_n low the logic holds the code at 32 in the
+* operating point, so the first ramp already runs at the reset code.
+.ic v(ramp)=0.2 v(xdut.xlatch.q)={vdd}
 .csparam vhalf={vdd/2}
 .control
 save v(clk)

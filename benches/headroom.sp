@@ -1,6 +1,6 @@
 headroom: least VDS - VDsat of each analog block of declivity's schematic, at the operating points where each is tightest
 .include benches/fixture.spice
-Xdut vdd 0 vref ibias ramp clk declivity_schematic
+Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 
 * RAMP HELD FROM VL
 * The ramp is held from vl, not from ground: from ground, I_C would leave through the source and vl,
@@ -14,6 +14,9 @@ Ilift 0 xdut.vl dc 0
 * each .op tags its plot with its point number
 Vtag tag 0 dc 0
 Rtag tag 0 1k
+* holds dcl_slope's divider node at the ramp's copy for points 6 and 7; open (1 Tohm) before them
+Vdforce dforce 0 dc 0
+Rdforce dforce xdut.xslope.d 1e12
 .csparam vhalf={vdd/2}
 .control
 * no transient op: an .op that fails must void the run
@@ -494,6 +497,77 @@ while $pt < 5
   end
 end
 
+* DCL_SLOPE, POINTS 6 AND 7
+* The divider's node d floats in an .op, so it is held at the ramp's copy: its ratio comes from an
+* .ac of the macro at 10 MHz, with the ramp driven through Vhold. Point 6 is the ramp at its valley
+* (d at 0, the amplifier's input at its lowest), point 7 the ramp at its top (islope at its peak).
+* islope goes into 1.0 V through 2 ohm at both, the top of its compliance.
+save v(xdut.xslope.d) v(xdut.xslope.g) i(vslope)
+alter Ilift dc = 0
+alter vhold dc = 0
+alter @vhold[acmag] = 1
+ac lin 1 10meg 10meg
+let kdiv = mag(v(xdut.xslope.d))/mag(v(ramp))
+set kdiv = "$&kdiv"
+alter @vhold[acmag] = 0
+if $kdiv < 0.05 | $kdiv > 0.5
+  echo "ERROR: dcl_slope's divider ratio $kdiv is outside 0.05 to 0.5"
+  quit 1
+end
+let dtop = $kdiv*$top
+set dtop = "$&dtop"
+alter rsense = 2
+alter vsense dc = 1.0
+alter rdforce = 1
+set hs = 10
+set ls = none
+* the parameter is appended after substitution: $dev[vds] would index the variable
+set pvds = "[vds]"
+set pvdsat = "[vdsat]"
+foreach sp 6 7
+  if $sp eq 6
+    set ptname = slope_valley
+    alter vhold dc = 0
+    alter vdforce dc = 0
+  else
+    set ptname = slope_top
+    alter vhold dc = $top
+    alter vdforce dc = $dtop
+  end
+  alter Vtag dc = $sp
+  op
+  if abs(v(tag) - $sp) > 0.01
+    echo "ERROR: point $sp ($ptname): the plot read is not this point's .op"
+    quit 1
+  end
+  let isl = 1e6*i(vslope)
+  echo "point $sp ($ptname) converged: d $&v(xdut.xslope.d) V, g $&v(xdut.xslope.g) V, islope $&isl uA into 1.0 V"
+  if $sp eq 7
+    set slope_top_ua = "$&isl"
+    let gt = v(xdut.xslope.g)
+    set slope_g_top = "$&gt"
+  end
+  * tail, pair, mirrors, output copies and the precharge replica
+  foreach dev @m.xdut.xslope.xmt1.msky130_fd_pr__pfet_01v8 @m.xdut.xslope.xmt2.msky130_fd_pr__pfet_01v8 @m.xdut.xslope.xmp1.msky130_fd_pr__pfet_01v8 @m.xdut.xslope.xmp2.msky130_fd_pr__pfet_01v8 @m.xdut.xslope.xmp3.msky130_fd_pr__pfet_01v8 @m.xdut.xslope.xmp4.msky130_fd_pr__pfet_01v8 @m.xdut.xslope.xmm1.msky130_fd_pr__pfet_01v8 @m.xdut.xslope.xmm2.msky130_fd_pr__pfet_01v8 @m.xdut.xslope.xmb1.msky130_fd_pr__pfet_01v8 @m.xdut.xslope.xmr.msky130_fd_pr__pfet_01v8
+    let vds = $dev$pvds
+    let vdsat = $dev$pvdsat
+    let h = vds - vdsat
+    if h < $hs
+      set hs = "$&h"
+      set ls = "$dev at $ptname (VDS $&vds, VDsat $&vdsat)"
+    end
+  end
+  foreach dev @m.xdut.xslope.xmn1.msky130_fd_pr__nfet_01v8 @m.xdut.xslope.xmn2.msky130_fd_pr__nfet_01v8 @m.xdut.xslope.xmn3.msky130_fd_pr__nfet_01v8 @m.xdut.xslope.xmn4.msky130_fd_pr__nfet_01v8 @m.xdut.xslope.xmb2.msky130_fd_pr__nfet_01v8 @m.xdut.xslope.xmb3.msky130_fd_pr__nfet_01v8
+    let vds = $dev$pvds
+    let vdsat = $dev$pvdsat
+    let h = vds - vdsat
+    if h < $hs
+      set hs = "$&h"
+      set ls = "$dev at $ptname (VDS $&vds, VDsat $&vdsat)"
+    end
+  end
+end
+
 * FIGURES
 * the mirror bank at point 5 has its own figure
 set hcb = "$hc"
@@ -529,6 +603,12 @@ echo "limiting device of headroom_cmp_hi_v: $lh"
 echo "limiting device of headroom_cmp_lo_v: $ll"
 echo "limiting device of headroom_cmp_hi_top_v: $lh_top"
 echo "limiting device of headroom_core_bounce_v: $lcb"
+echo "headroom_slope_v = $hs"
+echo "slope_divider_ratio = $kdiv"
+echo "slope_d_top_v = $dtop"
+echo "slope_g_top_v = $slope_g_top"
+echo "slope_top_1v_ua = $slope_top_ua"
+echo "limiting device of headroom_slope_v: $ls"
 quit 0
 .endc
 .end

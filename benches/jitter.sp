@@ -7,15 +7,21 @@ jitter: period jitter of the macro, AN ESTIMATE from .op and .noise (not a perio
 * MACRO, BLOCK BY BLOCK
 * Keep the wiring in step with osc/declivity.spice. vl must be a node of the bench, so the blocks are
 * placed one by one, with the top's own wire loads alone: the leaves come extracted with theirs.
+* The logic is static here: kit inverters hold the DAC at the reset code 32 and sreq low.
 Xbias  vdd 0 ibias nb pb            dcl_bias
 Xota   vdd 0 vref rtop pb pg        dcl_ota
-Xcore  vdd 0 pg rtop ramp vh vlt vl dcl_core
+Xcore  vdd 0 pg rtop ramp vh vn vlt vl lo lo lo lo lo hi lo dcl_core
 Xhi    vddcmp 0 inph vh nb s_n      dcl_cmp_hi
+Xnear  vddcmp 0 inph vn nb near_n   dcl_cmp_hi
 Xlo    vddcmp 0 inpl vlt pb r_n     dcl_cmp_lo
-Xlatch vdd 0 s_n rnf ramp vl clk    dcl_latch
+Xlatch vdd 0 s_n lo rnf pb ramp vl clk armed dcl_latch
+Xslope vdd 0 ramp clk pb islope     dcl_slope
+Xtlo   vdd 0 0 vdd vdd lo           sky130_fd_sc_hd__inv_1
+Xthi   0 0 0 vdd vdd hi             sky130_fd_sc_hd__inv_1
 Cw_ramp ramp 0 12f
 Cw_vl   vl   0 10f
 Cw_vh   vh   0 6f
+Cw_vn   vn   0 6f
 Cw_vlt  vlt  0 6f
 Cw_sn   s_n  0 5f
 Cw_rn   r_n  0 5f
@@ -71,7 +77,7 @@ Cwnbk  nbk 0 8f
 Vkn    inkn 0 dc 1.0
 Vkp    inkp inkn dc 0 ac 1
 Xhk    vddk 0 inkp inkn nbk snk dcl_cmp_hi
-Xlk    vddk 0 snk 0 0 0 clkk dcl_latch
+Xlk    vddk 0 snk 0 0 pbk 0 0 clkk armedk dcl_latch
 Cwsnk  snk 0 5f
 
 * SWITCH R_ON
@@ -82,7 +88,7 @@ Vsns   sns 0 0
 Vrns   rns 0 {vdd}
 Vvls   vls 0 dc 0.225
 Vrps   rps vls dc 0.065
-Xls    vdds 0 sns rns rps vls clks dcl_latch
+Xls    vdds 0 sns 0 rns pb rps vls clks armeds dcl_latch
 
 * POLY RESISTOR NOISE CHECK
 * one string unit against an ideal resistor, whose 4kTR also gives kT
@@ -117,6 +123,8 @@ let mid = 0
 let klo = 0
 let khi = 0
 let kmid = 0
+let mp = 0
+let kp = 0
 let k = 0
 let a0 = 0
 let wgain = 0
@@ -269,9 +277,25 @@ alter lhold = 1e-12
 alter cvlg = 1e-18
 let slope = ic_trip/c_trip
 
+* ONE MILLIVOLT PAST THE TRIP POINT
+* The comparators are linearised 1 mV past their trip points, where their inverters are saturated, and
+* their noise is taken at the second stage (cmp_hi's y, cmp_lo's o2). At the trip point itself the
+* inverters' gain of about 1,500 closes a loop, through sub-femtofarad couplings of the extracted cell
+* from out, yb and y2 back to the first stage, that exists only within microvolts of the trip point;
+* the ramp crosses those in picoseconds.
+let mp = mid + 0.001
+let kp = kmid + 0.001
+alter vhold dc = $&mp
+alter vkp dc = $&kp
+op
+if v(s_n) > 0.1*vddc | v(snk) > 0.1*vddc
+  echo "error: cmp_hi's output is not saturated 1 mV past its trip point"
+  let fails = 1
+end
+
 * THRESHOLD ALONE, WINDOW OFF
 * the gain curve |A(f)/a0| weights vh - vl below
-noise v(s_n) vprh dec 50 100 10g
+noise v(xhi.y) vprh dec 50 100 10g
 setplot previous
 let a = onoise_spectrum/inoise_spectrum
 let a0 = a[0]
@@ -282,8 +306,8 @@ let enbw = ei[length(ei)-1]
 let s2 = onoise_spectrum^2
 let sint = integ(s2)
 let j_thr = 1e12*sqrt(sint[length(sint)-1])/a0/slope
-if a0 < 1e3
-  echo "error: cmp_hi is not at its trip point (gain $&a0 to s_n)"
+if a0 < 30
+  echo "error: cmp_hi's first two stages give a gain of $&a0 only"
   let fails = 1
 end
 
@@ -297,7 +321,7 @@ let j_vh = 1e12*sqrt(sint[length(sint)-1])/slope
 * COHERENT CHARGE AND THRESHOLD
 let gwin = 1/c_trip
 alter ewin gain = $&gwin
-noise v(s_n) vprh dec 50 100 10g
+noise v(xhi.y) vprh dec 50 100 10g
 setplot previous
 let a = onoise_spectrum/inoise_spectrum
 let a0 = a[0]
@@ -307,15 +331,15 @@ let j_ct = 1e12*sqrt(sint[length(sint)-1])/a0/slope
 alter ewin gain = 0
 
 * CMP_HI ALONE
-noise v(snk) vkp dec 50 100 10g
+noise v(xhk.y) vkp dec 50 100 10g
 setplot previous
 let a = onoise_spectrum/inoise_spectrum
 let a0 = a[0]
 let s2 = onoise_spectrum^2
 let sint = integ(s2)
 let j_cmp = 1e12*sqrt(sint[length(sint)-1])/a0/slope
-if a0 < 1e3
-  echo "error: the lone cmp_hi is not at its trip point (gain $&a0)"
+if a0 < 30
+  echo "error: the lone cmp_hi's first two stages give a gain of $&a0 only"
   let fails = 1
 end
 
@@ -349,15 +373,23 @@ while k < 36
 end
 op
 let vos_lo = 1000*(mid - (v(vlt) - v(vl)))
-noise v(r_n) vprl dec 50 100 10g
+* 1 mV past the trip point, the ramp falling
+let mp = mid - 0.001
+alter vhold dc = $&mp
+op
+if v(r_n) > 0.1*vddc
+  echo "error: cmp_lo's output is not saturated 1 mV past its trip point"
+  let fails = 1
+end
+noise v(xlo.o2) vprl dec 50 100 10g
 setplot previous
 let a = onoise_spectrum/inoise_spectrum
 let a0 = a[0]
 let s2 = onoise_spectrum^2
 let sint = integ(s2)
 let sigv = sqrt(sint[length(sint)-1])/a0
-if a0 < 1e3
-  echo "error: cmp_lo is not at its trip point (gain $&a0 to r_n)"
+if a0 < 10
+  echo "error: cmp_lo's first two stages give a gain of $&a0 only"
   let fails = 1
 end
 * R_on of the switch, turned on

@@ -10,7 +10,10 @@ Rbias ibias 0 10meg
 * rtop_c is the mirror's reference drain, rtop_o the top of R1: each side keeps its own load.
 Xbias vdd 0 ibias nb pb dcl_bias
 Xota vdd 0 vref rtop_o pb pg dcl_ota
-Xcore vdd 0 pg rtop_c ramp vh vlt vl dcl_core
+Xcore vdd 0 pg rtop_c ramp vh vn vlt vl lo lo lo lo lo hi lo dcl_core
+* DAC at the reset code 32, from kit inverters
+Xtlo vdd 0 0 vdd vdd lo sky130_fd_sc_hd__inv_1
+Xthi 0 0 0 vdd vdd hi sky130_fd_sc_hd__inv_1
 
 * ramp leg at mid-ramp
 Vmid mid 0 0.6

@@ -1,6 +1,6 @@
 plot_wave: ramp and clk of the macro over one steady-state period, for the datasheet
 .include benches/fixture.spice
-Xdut vdd 0 vref ibias ramp clk declivity
+Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 .ic v(ramp)=0.2 v(xdut.xlatch.q)=0
 .csparam vhalf={vdd/2}
 .control

@@ -1,6 +1,6 @@
 startup: the macro in its fixture started from every initial ramp voltage and latch state, and from a supply ramp
 .include benches/fixture.spice
-Xdut vdd 0 vref ibias ramp clk declivity
+Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 * Initial ramp and q as parameters, changed between cases by alterparam and reset. No .if may go
 * round the .ic: any .if makes ngspice read the kit's parameters in order and fail on their forward
 * references.
@@ -21,9 +21,9 @@ set rname = ( ramp0 rampmid ramphi rampvdd )
 set qname = ( reset set )
 set nstuck = 0
 set ncase = 0
-foreach ci 1 2 3 4 5
+foreach ci 1 2 3 4 5 6
   foreach qi 1 2
-    if ($ci eq 5) and ($qi eq 2)
+    if ($ci ge 5) and ($qi eq 2)
       break
     end
     let rv = ($ci eq 2)*0.6 + ($ci eq 3)*1.2 + ($ci eq 4)*vddc
@@ -31,8 +31,15 @@ foreach ci 1 2 3 4 5
     set rv = "$&rv"
     set qv = "$&qv"
     destroy all
-    if $ci eq 5
-      set case = supply
+    if $ci ge 5
+      * rst_n low while the supply rises; released 50 ns after it, or 1 us after it (late_reset)
+      if $ci eq 5
+        set case = supply
+        let t_rel = t_ramp + 50n
+      else
+        set case = supply_late_reset
+        let t_rel = t_ramp + 1u
+      end
       * free operating point at zero supply (op ignores .ic), then its ramp and q as .ic
       alterparam ic_ramp = 0
       alterparam ic_q = 0
@@ -56,7 +63,9 @@ foreach ci 1 2 3 4 5
       alter @vaux[pwl] = [ 0 0 $t_ramp $&vddc ]
       * Ibias is ramped too: the ideal source does not follow vaux.
       alter @ibias[pwl] = [ 0 0 $t_ramp 2u ]
-      let t_stop = t_ramp + t_out
+      let t_rel2 = t_rel + 2n
+      alter @vrst[pwl] = [ 0 0 $&t_rel 0 $&t_rel2 $&vddc ]
+      let t_stop = t_rel + t_out
     else
       set case = "$rname[$ci]_$qname[$qi]"
       alterparam ic_ramp = $rv
@@ -78,11 +87,15 @@ foreach ci 1 2 3 4 5
     meas tran clk0 find v(clk) at=0
 
     * START AND SETUP CHECK
-    if $ci eq 5
+    * A supply case starts when the supply is up, or at the reset's release if that comes later.
+    if $ci ge 5
       let vset = 0.99*vddc
       let tset = -1
       meas tran tset when v(vdd)=$&vset rise=1
       let t0 = tset
+      if t_rel gt t0
+        let t0 = t_rel
+      end
       let setup_ok = (tset ge 0) and (abs(vdd0) lt 1m)
     else
       let t0 = 0
@@ -185,7 +198,7 @@ end
 
 * TOTALS
 * a case the loop did not reach counts as stuck
-let nst = $nstuck + 9 - $ncase
+let nst = $nstuck + 10 - $ncase
 echo "cases_run = $ncase"
 echo "stuck_starts = $&nst"
 .endc

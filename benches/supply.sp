@@ -1,8 +1,9 @@
 supply: frequency change of the macro from 1.62 V to 1.98 V, at the corner's process and temperature
 .include benches/fixture.spice
-Xdut vdd 0 vref ibias ramp clk declivity
-* ramp at vl, latch reset
-.ic v(ramp)=0.2 v(xdut.xlatch.q)=0
+Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
+* Ramp at vl, latch set: clk starts low, and with rst_n low the logic holds the code at 32 in the
+* operating point, so the first ramp already runs at the reset code.
+.ic v(ramp)=0.2 v(xdut.xlatch.q)={vdd}
 * the corner's own supply is not used, only printed
 .csparam vcorner={vdd}
 .control

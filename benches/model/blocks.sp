@@ -2,14 +2,20 @@ model_blocks: the macro's blocks with the set path opened, for the model's param
 .include benches/fixture.spice
 
 * BLOCKS
+* The logic is left out: kit inverters hold the DAC at the reset code 32 and sreq low, as the logic
+* does with sync idle after a reset.
 Xbias  vdd 0 ibias nb pb              dcl_bias
 Xota   vdd 0 vref rtop pb pg          dcl_ota
-Xcore  vdd 0 pg rtop ramp vh vlt vl   dcl_core
+Xcore  vdd 0 pg rtop ramp vh vn vlt vl lo lo lo lo lo hi lo dcl_core
 Xhi    vdd 0 ramp vh nb s_hi          dcl_cmp_hi
+Xnear  vdd 0 ramp vn nb near_n        dcl_cmp_hi
 Xlo    vdd 0 ramp vlt pb r_n          dcl_cmp_lo
-Xlatch vdd 0 s_n r_n ramp vl clk      dcl_latch
+Xlatch vdd 0 s_n lo r_n pb ramp vl clk armed dcl_latch
+Xslope vdd 0 ramp clk pb islope       dcl_slope
+Xtlo   vdd 0 0 vdd vdd lo             sky130_fd_sc_hd__inv_1
+Xthi   0 0 0 vdd vdd hi               sky130_fd_sc_hd__inv_1
 * cmp_hi's own load: a second latch input, its switch idle
-Xhiload vdd 0 s_hi vaux 0 0 clk_idle  dcl_latch
+Xhiload vdd 0 s_hi lo vaux pb 0 0 clk_idle armed_idle dcl_latch
 
 * SET SOURCE
 * Stands in for cmp_hi at the latch: pass 2 fires it when cmp_hi fired in pass 1, so the reset, cmp_lo

@@ -1,7 +1,7 @@
 model_macro: the macro in its fixture, its period over four whole cycles after settling
 .include benches/fixture.spice
-Xdut vdd 0 vref ibias ramp clk declivity
-.ic v(ramp)=0.2
+Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
+.ic v(ramp)=0.2 v(xdut.xlatch.q)={vdd}
 .csparam vhalf={vdd/2}
 
 .control
