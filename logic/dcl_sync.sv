@@ -73,9 +73,10 @@ module dcl_sync (
   // period that the ramp outran. Without it the loop stalls while the ramp runs a little faster
   // than sync, with every edge landing in the dead time for tens of cycles. A cycle with one edge
   // ignored none; an odd count of three or more passes for one. The register stops at 96, which
-  // decodes as 95. A decision that the rail blocks is the loop asking for a code out of range, so
-  // the code sits at the rail and the cycle is not clean; a rail touched while the decisions dither
-  // away from it is not sitting there.
+  // decodes as 95. Two decisions running that the rail blocks are the loop asking for a code out of
+  // range: the code sits at the rail and the cycle is not clean. One alone is the dither's overshoot
+  // of a lock one or two steps inside the range (3.2 MHz at ff, -40 C needs about 0.52x), since each
+  // decision lands a cycle late.
   logic [6:0] count;
   logic       fine;
   wire        odd_edges = parity_now ^ parity_last;
@@ -84,7 +85,9 @@ module dcl_sync (
   wire        up        = ended_accept & ~ended_above;
   wire        at_rail   = up ? at_top : ~|count;
   wire        step      = decide & ~at_rail;
-  wire        clean     = began_accept & ended_accept & odd_edges & ~at_rail;
+  wire        blocked   = decide & at_rail;
+  logic       blocked_last;
+  wire        clean     = began_accept & ended_accept & odd_edges & ~(blocked & blocked_last);
 
   // Sync is lost after three cycles with no accepted edge, the last with no edge at all. While the
   // ramp runs a little faster than sync, each edge can land in the dead time after a cmp_hi reset
@@ -97,10 +100,12 @@ module dcl_sync (
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      clean_count <= 3'd0;
-      locked      <= 1'b0;
-      holdover    <= 1'b0;
+      clean_count  <= 3'd0;
+      locked       <= 1'b0;
+      holdover     <= 1'b0;
+      blocked_last <= 1'b0;
     end else begin
+      blocked_last <= blocked;
       clean_count <= clean ? clean_count + 3'd1 : 3'd0;
       locked      <= clean & (locked | &clean_count);
       if (ended_accept) holdover <= locked;
