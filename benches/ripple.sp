@@ -6,9 +6,9 @@ Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 .ic v(ramp)=0.2 v(xdut.xlatch.q)={vdd}
 .csparam vhalf={vdd/2}
 .csparam vnom={vdd}
-* KLU and a 0.5 ns step limit: the logic's cells are most of the netlist, and the figures are times
-* of clk edges, which the step control resolves on its own
-.options klu
+* KLU and a 0.5 ns step limit: the logic's cells are most of the netlist. trtol 1, not 7: at 7 a
+* step across a clk edge flipped every flop of the logic at once (design note 18).
+.options klu trtol=1
 .control
 save v(clk)
 let vm = vhalf

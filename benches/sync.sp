@@ -9,9 +9,9 @@ Vtimer tnow 0 pwl(0 0 1 1)
 .param fsync=4e6
 .csparam vddc={vdd}
 .csparam fsyncc={fsync}
-* KLU and a 0.5 ns step limit: the logic's cells are most of the netlist, and the figures are times
-* of clk edges, which the step control resolves on its own
-.options klu
+* KLU and a 0.5 ns step limit: the logic's cells are most of the netlist. trtol 1, not 7: at 7 a
+* step across a clk edge flipped every flop of the logic at once (design note 18).
+.options klu trtol=1
 .control
 save v(clk) v(ramp) v(sync) v(locked) v(tnow)
 let vm = vddc/2
@@ -84,7 +84,7 @@ let f_free = 1e-6/(tr_b - tr_a)
 let delay_max = 0
 let nslip = 0
 let duty_min = 100
-let amp_lo = 10
+let amp_lo = 1000
 let amp_hi = 0
 let j = 1
 while j le 8
@@ -141,20 +141,20 @@ end
 let holdover = (tf_b - tf_a)/tsync
 
 * SHORTEST CLK HIGH TIME
-* every rising clk edge of the run with a falling one after it
+* every rising clk edge of the run with a falling one after it; the last edges are found first, so
+* that no measure runs past the end
+let tf_last = -1
+meas tran tf_last when v(clk)=$vm fall=last
 let high_min = 1
 let k = 1
 while k < 400
   let tr = -1
   let tf = -1
   meas tran tr when v(clk)=$vm rise=$&k
-  if tr lt 0
+  if (tr lt 0) or (tr ge tf_last)
     break
   end
   meas tran tf when v(clk)=$vm fall=1 from=$&tr
-  if tf lt 0
-    break
-  end
   if (tf - tr) lt high_min
     let high_min = tf - tr
   end

@@ -7,9 +7,9 @@ Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 * time as a node, for the pauses
 Vtimer tnow 0 pwl(0 0 1 1)
 .csparam vddc={vdd}
-* KLU and a 0.5 ns step limit: the logic's cells are most of the netlist, and the figures are times
-* of clk edges, which the step control resolves on its own
-.options klu
+* KLU and a 0.5 ns step limit: the logic's cells are most of the netlist. trtol 1, not 7: at 7 a
+* step across a clk edge flipped every flop of the logic at once (design note 18).
+.options klu trtol=1
 .control
 save v(clk) v(sync) v(tnow)
 let vm = vddc/2
@@ -98,6 +98,11 @@ resume
 set t_gl = "$&t_gl"
 
 * EVERY PERIOD AND HIGH TIME
+* the last edges are found first, so that no measure runs past the end
+let tr_end = -1
+let tf_end = -1
+meas tran tr_end when v(clk)=$vm rise=last
+meas tran tf_end when v(clk)=$vm fall=last
 let high_min = 1
 let per_max = 0
 let tr_prev = -1
@@ -106,21 +111,20 @@ while k < 600
   let tr = -1
   let tf = -1
   meas tran tr when v(clk)=$vm rise=$&k
-  if tr lt 0
-    break
-  end
   if tr_prev gt 0
     if (tr - tr_prev) gt per_max
       let per_max = tr - tr_prev
     end
   end
   let tr_prev = tr
-  meas tran tf when v(clk)=$vm fall=1 from=$&tr
-  if tf lt 0
-    break
+  if tr lt tf_end
+    meas tran tf when v(clk)=$vm fall=1 from=$&tr
+    if (tf - tr) lt high_min
+      let high_min = tf - tr
+    end
   end
-  if (tf - tr) lt high_min
-    let high_min = tf - tr
+  if tr ge tr_end
+    break
   end
   let k = k + 1
 end
