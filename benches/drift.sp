@@ -5,6 +5,8 @@ Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 * operating point, so the first ramp already runs at the reset code.
 .ic v(ramp)=0.2 v(xdut.xlatch.q)={vdd}
 .csparam vhalf={vdd/2}
+* KLU, trtol 1 and a 0.5 ns step limit: the logic's cells are most of the netlist (design note 22)
+.options klu trtol=1
 .control
 save v(clk)
 let vm = vhalf
@@ -13,7 +15,7 @@ set vm = "$&vm"
 * ONE RUN A TEMPERATURE
 foreach tc -40 27 125
   option temp=$tc
-  tran 0.1n 1.6u
+  tran 0.1n 1.6u 0 0.5n
   meas tran tr1 when v(clk)=$vm rise=1
   meas tran tr4 when v(clk)=$vm rise=4
   let freq = 3e-6/(tr4 - tr1)

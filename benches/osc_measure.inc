@@ -1,8 +1,9 @@
+* KLU, trtol 1 and a 0.5 ns step limit: the logic's cells are most of the netlist (design note 22)
+.options klu trtol=1
 .control
 * RUN
 save v(ramp) v(clk) v(vl_probe) i(vsup)
-tran 0.1n 1.6u
-
+tran 0.1n 1.6u 0 0.5n
 * SLOW MACRO
 * Under about 2.6 MHz the run holds fewer than four rising clk edges: it runs again for 4.4 us, so a
 * slow macro prints its frequency instead of failing a measure.
@@ -12,7 +13,7 @@ let clk_before = clk_up[0,last-1]
 let clk_after = clk_up[1,last]
 let rises = mean((clk_after - clk_before) gt 0)*length(clk_after)
 if rises < 3.5
-  tran 0.1n 4.4u
+  tran 0.1n 4.4u 0 0.5n
 end
 
 * PERIOD AND SUPPLY CURRENT

@@ -3,9 +3,11 @@ plot_wave: ramp and clk of the macro over one steady-state period, for the datas
 Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 .ic v(ramp)=0.2 v(xdut.xlatch.q)=0
 .csparam vhalf={vdd/2}
+* KLU, trtol 1 and a 0.5 ns step limit: the logic's cells are most of the netlist (design note 22)
+.options klu trtol=1
 .control
 save v(ramp) v(clk)
-tran 0.1n 1.6u
+tran 0.1n 1.6u 0 0.5n
 let vm = vhalf
 set vm = "$&vm"
 

@@ -5,6 +5,8 @@ Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 * operating point, so the first ramp already runs at the reset code.
 .ic v(ramp)=0.2 v(xdut.xlatch.q)={vdd}
 .csparam vhalf={vdd/2}
+* KLU, trtol 1 and a 0.5 ns step limit: the logic's cells are most of the netlist (design note 22)
+.options klu trtol=1
 .control
 * Gear integration: the trapezoidal rule rings on the current into Csense, by a few tenths of a
 * microampere from one step to the next, and that would read as deviation from the line.
@@ -21,8 +23,7 @@ foreach load 1 2
     alter rsense = 2
     alter vsense dc = 1.0
   end
-  tran 0.1n 1.8u
-
+  tran 0.1n 1.8u 0 0.5n
   * period
   * The first period is left out: d starts from the operating point, not from a reset.
   let tr2 = -1

@@ -7,6 +7,8 @@ Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 .param ic_ramp=0 ic_q=0
 .ic v(ramp)={ic_ramp} v(xdut.xlatch.q)={ic_q}
 .csparam vddc={vdd}
+* KLU, trtol 1 and a 0.5 ns step limit: the logic's cells are most of the netlist (design note 22)
+.options klu trtol=1
 .control
 * timeout after the case's start, supply rise time, period window (s)
 let t_out = 3u
@@ -77,7 +79,7 @@ foreach ci 1 2 3 4 5 6
 
     * RUN
     save v(ramp) v(clk) v(vdd) v(xdut.vh) v(xdut.vlt) v(xdut.xlatch.q)
-    tran 0.1n $t_stop
+    tran 0.1n $t_stop 0 0.5n
     let vm = vddc/2
     set vm = "$&vm"
     let t_end = time[length(time)-1]

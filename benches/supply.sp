@@ -6,6 +6,8 @@ Xdut vdd 0 vref ibias ramp clk sync rst_n islope locked declivity_schematic
 .ic v(ramp)=0.2 v(xdut.xlatch.q)={vdd}
 * the corner's own supply is not used, only printed
 .csparam vcorner={vdd}
+* KLU, trtol 1 and a 0.5 ns step limit: the logic's cells are most of the netlist (design note 22)
+.options klu trtol=1
 .control
 save v(clk) v(xdut.r_n) v(xdut.s_n) v(xdut.xlatch.q)
 
@@ -14,7 +16,7 @@ save v(clk) v(xdut.r_n) v(xdut.s_n) v(xdut.xlatch.q)
 foreach vs 1.62 1.98
   alter vsup dc=$vs
   alter vaux dc=$vs
-  tran 0.1n 1.6u
+  tran 0.1n 1.6u 0 0.5n
   let vm = $vs/2
   set vm = "$&vm"
   meas tran tr1 when v(clk)=$vm rise=1

@@ -3,7 +3,7 @@ declivity-clock: design review table
 
 Every finding of the project's design reviews: R1 to R8 from the review of the plan, C1 to C4 from the
 second review of the plan, R9 to R12 from the review of the first transistor cut and of the layout,
-extraction and model plan. State is one of: shown (a test or run shows the fix holds), open (not yet
+extraction and model plan, S1 to S6 from the review of the second release's plan (sync and islope). State is one of: shown (a test or run shows the fix holds), open (not yet
 shown), missed (shown not to hold, with its figure). "CI" means `signoff run signoff/declivity.toml`
 as `.ci/run` makes it, on the commit that the README's results name; its rows run on the extracted macro
 (osc, supply, startup, drift), on the leaves' extractions (ota_loop, jitter) or on the schematic
@@ -150,3 +150,65 @@ as `.ci/run` makes it, on the commit that the README's results name; its rows ru
        stays clean and the extracted freq_typ sees it (design note 14 for the bench's range).
      - [[fault]] entries in signoff/declivity.toml and signoff/dcl_core.toml (CI).
      - shown: all three caught in CI (LVS; ramp_dip_schematic 5.47 mV; freq_typ 2.062 MHz).
+   * - S1
+     - Acceptance gated by the ramp's level, with decisions only in cycles that began with an accepted
+       edge: a rejected edge does nothing, so lock waits on the beat between sync and the ramp (55
+       cycles at tt, 4 MHz; 243 to 372 cycles or no lock at all at the range's ends in the event
+       model).
+     - high
+     - Any sync edge with clk high and armed set ends the ramp; four steps a decision until the first
+       reversal, then one; an edge ignored in the dead time of a cycle that cmp_hi ended steps down
+       (the loop would stall otherwise); a decision blocked at a rail breaks the lock count only when
+       the next is blocked too (design note 17).
+     - sync at every corner and both temperature ends (lock_cycles at most 64, CI, schematic);
+       sync_range at 3.2 and 5.6 MHz (CI at tt; `make sync-corners`); the logic bench's lock cases at
+       each corner's free-running parameters (CI).
+     - shown at tt: lock in 15 cycles (-40 C) and 10 (125 C) (sync at tt, schematic, this issue's run);
+       logic bench: lock in 10 to 20 cycles over every case, failures 0.
+   * - S2
+     - The level guard scales with the code, so the minimum clk high time fails by construction at
+       5.6 MHz; out of range, 10 MHz locked at ff, -40 C, and locked rose while the loop ran 2:1.
+     - high
+     - The armed timer: a fixed floor of 15 to 60 ns after clk rises, from a current into a MIM
+       capacitor that clk low resets. min_high_ns at least 15 over the whole run; locked needs 8
+       clean cycles and stays low at the code's rails; after a loss without lock the code returns
+       to 32.
+     - sync_abuse (held high, 1 MHz, 10 MHz, a 20 ns glitch, then idle; CI at tt, `make
+       sync-corners`); the logic bench's abuse cases (CI).
+     - shown in the logic bench (model); sync_abuse at tt in this issue's CI run.
+   * - S3
+     - In lock the near sample is marginal every other cycle; read at the clk fall that the same edge
+       causes, an unresolved sample can split a binary counter's carry (32 to 63) and lose lock.
+     - medium
+     - The decision is captured on sync and applied at the next cycle's falling clk edge, a whole
+       period later; the constraints (logic/dcl_sync.sdc) name the crossing.
+     - the logic bench's case with cmp_near switching at the sync edge (CI); the flow's timing (CI).
+     - shown in the logic bench (no code jump); the transistor-level flops' resolution is not run.
+   * - S4
+     - Without a reset the code register powers up anywhere, and no decision moves it with sync idle
+       (code 95 gives 9.7 MHz at ff, -40 C; code 0 1.55 MHz at ss, 125 C).
+     - medium
+     - rst_n low while the supply rises; it clears the request and locked at once and loads code 32
+       at the next falling clk edge; values above 95 decode as 95; every free-running bench starts
+       with rst_n low.
+     - the logic bench's reset test (unknown_after_reset, CI); startup's cases with rst_n released
+       after the supply ramp (CI).
+     - shown in the logic bench (unknown_after_reset 0); startup in this issue's CI run.
+   * - S5
+     - Off DAC units steered into vl would put 29.8 uA through R3, shorten R3 C_vl and raise the early
+       slope error past the 5% row.
+     - medium
+     - Off units are steered to vss; the reset code's four units are the first release's leg, so R3
+       carries the first release's current; the slope divider is 52 fF in series.
+     - every first-release row on the new circuit at every corner (CI, schematic), ramp_slope among
+       them; the dac bench.
+     - see the README's results for this issue's CI run.
+   * - S6
+     - Supply ripple near the switching frequency spreads the period by several percent (a 100 mV
+       step spreads six periods by 3.3% on the drawn macro at tt), against 0.04% static.
+     - medium
+     - The path is vdd into the mirror currents, through vthrd's coupling to the OTA's n-well and the
+       string's instant response against the ramp's integration: vthrd bypassed (2 pF) and vh
+       filtered (1.25 pF to vl), three attempts (design note 19).
+     - ripple at every corner and both temperature ends (ripple_spread_pct at most 1, CI, schematic).
+     - shown at tt: 0.158% (-40 C), 0.108% (125 C) (ripple at tt, schematic, this issue's run).

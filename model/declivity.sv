@@ -23,7 +23,7 @@ module declivity #(
     parameter real JITTER_PS = 0.0,     // rms random period error, an estimate (ps)
     parameter integer SEED   = 1,
     parameter real STEP      = 1.0,     // ramp output refresh, for waveforms only (ns)
-    parameter real VN        = VL + 0.875 * (VH - VL),  // cmp_near threshold (V)
+    parameter real VN        = VL + 0.9167 * (VH - VL), // cmp_near threshold, two of 24 string units below vh (V)
     parameter real T_NEAR    = T_HI,    // cmp_near delay, ramp above VN to near_n low (ns)
     parameter real T_NEAR_REC = T_HI_REC,  // cmp_near recovery, ramp below VN to near_n high (ns)
     parameter real T_ARMED   = 30.0,    // armed timer, clk high to armed (ns)

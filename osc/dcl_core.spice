@@ -111,11 +111,12 @@ XMJ6n gv6 gr6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 
 * STRING
 * Every resistor of the macro is this unit, R1 included, so VH, vlt and VL are resistor ratios.
-* R2, vh to vlt; vn three units below vh, 87.5% of the swing above vl
+* R2, vh to vlt; vn two units below vh, 91.7% of the swing above vl: at three units the lock sat at
+* 85% of the free-running swing, on the lock-amplitude row's lower limit (design note 21)
 XR2_1  vh   r2_1  vss sky130_fd_pr__res_high_po_1p41 l=13.25 $ 3.33 kohm at tt; w 1.41 for matched end contacts
-XR2_2  r2_1 r2_2  vss sky130_fd_pr__res_high_po_1p41 l=13.25
-XR2_3  r2_2 vn    vss sky130_fd_pr__res_high_po_1p41 l=13.25
-XR2_4  vn   r2_4  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_2  r2_1 vn    vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_3  vn   r2_3  vss sky130_fd_pr__res_high_po_1p41 l=13.25
+XR2_4  r2_3 r2_4  vss sky130_fd_pr__res_high_po_1p41 l=13.25
 XR2_5  r2_4 r2_5  vss sky130_fd_pr__res_high_po_1p41 l=13.25
 XR2_6  r2_5 r2_6  vss sky130_fd_pr__res_high_po_1p41 l=13.25
 XR2_7  r2_6 r2_7  vss sky130_fd_pr__res_high_po_1p41 l=13.25

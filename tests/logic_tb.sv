@@ -237,7 +237,7 @@ module lock_case #(
       running = 1'b1;
       for (int i = 0; i < CYCLES; i++) begin
         @(posedge clk) wait (dut.sw === 1'b0);
-        t_near = dut.t0 + (VL + 0.875 * (VH - VL) + dut.shift - dut.r0) / dut.slope + T_HI;
+        t_near = dut.t0 + (dut.VN + dut.shift - dut.r0) / dut.slope + T_HI;
         #(t_near - $realtime + 0.001 * (i % 3 - 1)) sync = 1'b1;
         sync <= #40 1'b0;
       end

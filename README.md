@@ -2,30 +2,45 @@
 
 declivity-clock is a 4 MHz ratiometric RC sawtooth oscillator, a hard macro on SKY130 (1.62 to 1.98 V,
 -40 to 125 C) for the PWM controller of a buck converter. It gives the PWM comparator its ramp (about
-0.2 to 1.0 V) and the PWM logic a maximum-duty clock (high while the ramp charges, low during the short
-reset). One reference current, set by forcing vref across R1, is mirrored into the timing capacitor and
-into a resistor string whose taps are the thresholds, so the period is C times a resistor times a
-mirror ratio: the supply, the reference voltage and R1 cancel. The circuit is hand-written SPICE on the
-kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and every block and the top are drawn with
-Magic Tcl from the kit's device generators (280 x 156 um, 0.044 mm2).
+0.2 to 1.0 V), the PWM logic a maximum-duty clock (high while the ramp charges, low during the short
+reset), and, since the second release, locks the ramp to the chip's switching clock (sync) and sources
+a slope-compensation current (islope) for peak-current mode. One reference current, set by forcing vref
+across R1, is mirrored into the timing capacitor and into a resistor string whose taps are the
+thresholds, so the free-running period is C times a resistor times a mirror ratio: the supply, the
+reference voltage and R1 cancel. With sync, a 7-bit capacitor-current DAC (0.5x to 1.95x) moves the
+ramp's slope until the sync edge ends each ramp near its top; the logic that runs it is synthesised
+SystemVerilog on the kit's standard cells. The circuit is hand-written SPICE on the kit's nfet_01v8,
+pfet_01v8, res_high_po and cap_mim_m3_1; the first release's blocks and top are drawn with Magic Tcl
+from the kit's device generators (280 x 156 um, 0.044 mm2), and the second release's blocks run on
+their schematics until they are drawn.
 
 ```
             vref 0.6 V   ibias 2 uA
                 |            |
-                |       +----v-----+ nb --> cmp_hi tail and second stage
-                |       | dcl_bias | pb --> OTA tail, cmp_lo tail and second stage
+                |       +----v-----+ nb --> cmp_hi, cmp_near
+                |       | dcl_bias | pb --> OTA, cmp_lo, latch's armed timer, dcl_slope
                 |       +----------+
           +-----v----------+  pg   +-----------------------------+
           | dcl_ota        |------>| dcl_core                    | vh  +------------+ s_n +------------+
           | 5T OTA, PMOS   |       | PMOS mirror bank:           |---->| dcl_cmp_hi |---->| dcl_latch  |
-          | pair at vref/3 | rtop  |  ref / cap / string legs    |ramp | NMOS pair  |     | RS latch,  |
-          | R1, tap at 1/3 |<------| string vh-R2-vlt-R4-vl-R3   |--+->+------------+     | reset-dom. |--> clk
-          +----------------+       | C: ramp to vl; C_vl to vss  |  |  +------------+ r_n | reset sw.  |
-                                   |                             |--+->| dcl_cmp_lo |---->| clk buffer |
-                                   +--------------+--------------+ vlt | PMOS pair  |     +-----+------+
-                                                  | vl                 +------------+           |
-                                                  +------- reset switch shorts C (ramp to vl) -+
-                                               ramp ---------------------------------------------------> ramp
+          | pair at vref/3 | rtop  |  ref / cap DAC / string     | vn  +------------+     | RS latch,  |
+          | R1, tap at 1/3 |<------| string vh-vn-R2-vlt-R4-vl-R3|---->| cmp_near   |-+   | reset-dom. |--+--> clk
+          +----------------+       | C: ramp to vl; C_vl to vss  |ramp +------------+ |   | reset sw., |  |
+                                   |                             |--+->+------------+ | r_n| clk buffer,|  |
+                                   |  code0..6 (I_C 0.5x..1.95x) |--+->| dcl_cmp_lo |-+-->| armed timer|  |
+                                   +--------------+--------^-----+ vlt +------------+ |   +--^----+----+  |
+                                                  | vl     | code                near_n  sreq |    | armed |
+                                                  |        |   +-----------------------------+----v----+ |
+                                                  |        +---| dcl_sync (kit standard cells)        |<+
+                                   sync -------------------------->| accept, decide, code, lock, reset |----> locked
+                                   rst_n ------------------------->|                                   |
+                                                  |                +-----------------------------------+
+                                                  +------- reset switch shorts C (ramp to vl) ----------
+                                               ramp --+------------------------------------------------> ramp
+                                                      |   +----------------------------------+
+                                                      +-->| dcl_slope                        |------> islope
+                                                          | C divider, OTA, 10 kohm, mirror  |
+                                                          +----------------------------------+
 ```
 
     T = C (VH - VL) / I_C + t_d = C (R2 + R4) (k_S / k_C) + t_d

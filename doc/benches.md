@@ -185,7 +185,7 @@ run's temperature.
 - Cyclostationarity. Noise is taken at fixed operating points (the ramp at mid-swing for the charge
   part alone, cmp_hi's trip point for the coherent part, cmp_lo's trip point for the reset), whereas
   the mirror's VSD sweeps 0.8 V and the comparators are saturated for most of a period.
-- The comparators' large-signal behaviour. Each is linearised at its trip point, and its small-signal
+- The comparators' large-signal behaviour. Each is linearised 1 mV past its trip point, and its small-signal
   response there weights the noise (cmp_hi_enbw_mhz is that noise bandwidth, of the order of 1/(2 pi)
   over its decision time of a few ns). The real ramp crosses the amplifier's linear range (a few mV)
   in about 1 ns, faster than its time constant of about 5 ns, which may widen the band that counts.
@@ -212,6 +212,59 @@ run's temperature.
 | cmp_hi_enbw_mhz, cmp_hi_offset_mv, cmp_lo_offset_mv | cmp_hi's noise bandwidth and both trip offsets |
 | res_noise_ratio | the kit resistor's noise over 4kTR, 1 when poly resistors make noise in .noise |
 | jitter_fails | 0, or 1 when a check of the setup failed |
+
+## sync and sync_range
+
+After rst_n rises the macro free-runs from a ramp at vl; sync starts at 1.2 us (at least three
+free-running periods at every corner) at fsync through 1 kohm with 2 ns edges, runs until locked
+rises (at most 64 cycles, else lock_cycles is 99 and the run fails) and 8 cycles more, then is held
+low for four periods. The deck stops the transient on locked and on a time node, so that it runs only
+as long as the lock takes. Figures: lock_cycles; over the 8 locked cycles, sync_delay_ns (the sync
+edge's 0.9 V crossing to clk's fall), slips (periods more than 1 ns off the sync period),
+lock_amplitude_pct (the ramp's swing in that period over the free-running swing, lowest and highest
+printed), lock_duty_pct; holdover_ratio (the first period after sync stops over the sync period);
+min_high_ns over the whole run. sync runs fsync = 4 MHz at every corner and both temperature ends;
+sync_range is the same deck at 3.2 and 5.6 MHz.
+
+## sync_abuse
+
+Sync held high, then 1 MHz, then 10 MHz, then idle for 1.2 us, then a 20 ns glitch half a period after a
+clk rise, then idle. Figures: min_high_ns and max_period_ns over the whole run, stuck (1 when clk
+stops for more than 1 us), idle_return_error_pct (the periods before the glitch and the fourth to
+sixth after it, against the free-running period).
+
+## slope
+
+The free-running macro, islope into the fixture's 10 kohm with 1 pF, then into 1.0 V through 2 ohm;
+three whole periods after the first. Figures: islope_peak_ua (the largest of the three peaks; the
+smallest is printed beside it), islope_nonlin_pct (the largest deviation from the line through the
+10% and 90% points of the ramp, against the ramp's voltage, over the peak), islope_reset_ua (15 ns
+after clk falls; islope_reset_line_ua is what the ideal line gives there, as the next ramp has begun),
+load_shift_pct (the frequency between the two loads). Gear integration: the trapezoidal rule rings
+on the current into Csense.
+
+## ripple
+
+20 mV of sine on the macro's supply (vsup) at 1, 3.9 and 16 MHz, one run each; ten whole periods from
+the second rising clk edge. ripple_spread_pct is the largest (max - min) / mean of those periods over
+the three runs. trtol 1 with a 0.5 ns step limit (design note 18).
+
+## logic
+
+tests/logic_bench.tcl compiles model/declivity.sv (with dcl_sync's RTL inside) and tests/logic_tb.sv
+in Icarus and runs it. Cases: lock at 3.2, 4 and 5.6 MHz with each corner's free-running parameters
+(tests/logic_tb_pkg.sv), at most 64 cycles and every edge taken once locked; sync held high, 1 MHz,
+10 MHz, a 20 ns glitch, then idle (no clk high under 15 ns, no period over 1 us, the reset code after
+an unlocked loss); cmp_near switching at the sync edge (no code jump); the reset test (any unknown
+value of clk, locked or the code after reset). It prints failures and unknown_after_reset; a failed
+case stays in and is listed.
+
+## flow
+
+logic/flow.tcl runs the kit's stock OpenROAD flow on dcl_sync (logic/config.mk: sky130hd, slow and
+fast Liberty corners, a 5% derate in logic/dcl_sync.sdc) and prints violations (the detailed router's
+DRC count plus antenna violations), the setup and hold slack at the slow and the fast corner (the
+final database read again with each corner's Liberty), and the cell count less taps and fill.
 
 ## model
 

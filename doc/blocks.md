@@ -59,6 +59,10 @@ at the other end, ff, 125 C and 1.98 V, the output-side pair still keeps about 0
 | pb | in | tail bias from dcl_bias (5 uA) |
 | pg | out | gate of the PMOS mirror bank in dcl_core |
 
+vthrd, the divider's tap at vref / 3 on the output-side gates, carries 2 pF to vss (270 ns with the
+divider): without it the pair's n-well coupled vdd into vthrd and pg tracked a supply ripple at 1 to 4
+MHz only to 91% (design note 19).
+
 ## dcl_core
 
 dcl_core holds the mirror bank, the threshold string and the timing capacitors. The OTA sets
@@ -83,6 +87,19 @@ MIM units, vl to vss) holds vl while the reset dumps the ramp node's own capacit
 | vh | out | upper threshold, about 1.0 V |
 | vlt | out | end-of-reset threshold, vl + 67 mV |
 | vl | out | lower threshold and the capacitor's return, about 0.2 V |
+| vn | out | near threshold for cmp_near, two string units below vh |
+| code0 to code6 | in | the capacitor DAC's code from dcl_sync |
+
+### Capacitor DAC (second release)
+
+The capacitor leg is a current DAC, I_C = (2 + code/16) mirror units for code 0 to 95 (0.5x to 1.95x
+of the first release's I_C0). Two units are fixed; code4, code5 and code6 switch one, two and four
+whole units; code0 to code3 take 1, 2, 4 and 8 of 15 equal branches under one top device (W 5.2, so
+that a branch gives 1/16 of a unit on the kit's models, design note 15). An off unit is steered to
+vss, not to vl, so R3 carries only the string and the capacitor leg (review S5). At the reset code 32
+only code5 is on and the leg is the first release's four units: nothing of the free-running circuit
+moves. vh carries 1.25 pF to vl, which filters the string's response to a supply ripple (design note
+19).
 
 ## dcl_cmp_hi
 
@@ -194,9 +211,54 @@ resolves in one or two gate delays.
   clk rose (osc at tt, schematic, design note 3). The first inverter is skewed low (nfet 1, pfet 0.42) and flips only when gsw is below
   about 0.6 V, where the switch (source at vl, 0.2 V) is off.
 
+## cmp_near
+
+A second instance of dcl_cmp_hi on vn (two string units below vh): near_n is low while the ramp is
+above vn. dcl_sync samples it at each sync edge to decide the code's step.
+
+## dcl_latch: sync request and armed timer (second release)
+
+| port | dir | function |
+|---|---|---|
+| sreq | in | from dcl_sync, high: start the reset, beside s_n (the AOI's fourth input) |
+| pb | in | bias for the armed timer |
+| armed | out | high from 15 to 60 ns after clk rises until clk falls |
+
+The armed timer is half a pb unit (1 uA) into a 40 fF MIM capacitor with about 6 fF of gates and
+junctions, which the clock buffer's middle stage c2 (high while clk is low) holds at vss; an inverter
+of L 0.5 then a buffer give armed. It rises about 30 ns after clk at tt. In the accurate sync run at
+tt, -40 C, armed falls 0.6 ns after clk falls, which is what keeps dcl_sync's accept flop from being
+cleared before the clk fall reads it.
+
+## dcl_slope
+
+islope = I_pk (ramp - valley) / (peak - valley), sourced, I_pk about 20 uA. A capacitive divider
+(52 fF over 162 fF) copies the ramp above its valley, scaled to 0 to 0.2 V, on d. A current-mirror
+OTA with a pfet pair at 0 to 0.2 V forces d onto s, across 10 kohm of string units, through MM1; MM2,
+a copy of MM1, sources islope. During the reset (clk low) d is shorted to s, and the OTA's output g
+is held at a replica's gate voltage, so the next ramp starts balanced (design note 20).
+
+| port | dir | function |
+|---|---|---|
+| ramp | in | the timing node (through the divider's 52 fF) |
+| clk | in | the reset phase |
+| pb | in | bias: tail 4 uA, precharge 0.5 uA |
+| islope | out | the slope current, 0 to 1.0 V |
+
+## dcl_sync
+
+Synthesised SystemVerilog (logic/dcl_sync.sv) on sky130_fd_sc_hd through the stock OpenROAD flow
+(logic/flow.tcl); osc/dcl_sync.spice is the synthesised netlist typed into a subcircuit of kit cells
+by logic/spice_netlist.tcl. Its five rules: a sync edge with clk high and armed high is accepted and
+ends the ramp through sreq; a decision only in a cycle that began with an accepted edge (or, stepping
+down, in one that cmp_hi ended after an edge ignored in the dead time); the decision is captured on
+sync and applied at the next clk fall, four steps until the first reversal, then one, saturating at 0
+and 95 (above 95 decodes as 95); locked after 8 clean cycles, low at the rails; holdover after a lock,
+the reset code 32 after a loss without one, and rst_n. 89 cells after synthesis (budget 80).
+
 ## declivity and declivity_schematic
 
-`declivity` wires the six blocks and is the reference for the layout's LVS, so it holds no ideal
+`declivity` wires the blocks (six in the first release; cmp_near, dcl_slope and dcl_sync in the second) and is the reference for the layout's LVS, so it holds no ideal
 element. `declivity_schematic` is the same wiring under a second name, with estimated wire loads as
 plain capacitors on the nets between blocks. Its instance names are the top's, so that a bench probes
 the same inner nets (such as xdut.xlatch.q) in both.
@@ -213,3 +275,7 @@ than the extraction (4.062 against 3.941 MHz at tt, CI run of 5f6e1a1).
 | ibias | in | 2 uA into the pin |
 | ramp | out | about 0.2 to 1.0 V, the timing node itself |
 | clk | out | CMOS, high while the ramp charges, low during the reset |
+| sync | in | the chip's switching clock, idle low |
+| rst_n | in | reset, low while the supply rises |
+| islope | out | slope-compensation current, sourced |
+| locked | out | CMOS, high while sync is locked |

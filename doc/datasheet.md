@@ -45,6 +45,10 @@ only once the switch is off.
 | ibias | input | 2 uA into the pin | into a diode-connected NMOS |
 | ramp | output | 0.19 to 1.03 V | the timing node itself: load it with a gate and wiring only (characterised with 50 fF plus an nfet W/L 2/0.5) |
 | clk | output | CMOS, vss to vdd | high while the ramp charges; characterised into sky130_fd_sc_hd__inv_2 plus 20 fF |
+| sync | input | CMOS, vss to vdd | the chip's switching clock, 3.2 to 5.6 MHz; a rising edge with clk high and armed set ends the ramp; idle low; characterised through 1 kohm with 2 ns edges |
+| rst_n | input | CMOS, vss to vdd | low while the supply rises; low clears the sync request and locked at once and loads code 32 at the next clk fall |
+| islope | output | 0 to 1.0 V | slope-compensation current, sourced: I_pk (ramp - valley) / (peak - valley), I_pk 15 to 25 uA; characterised into 10 kohm with 1 pF and into 1.0 V |
+| locked | output | CMOS, vss to vdd | high after 8 clean cycles of sync; low at the code's rails; characterised into sky130_fd_sc_hd__inv_2 |
 
 The macro is 280 x 156 um (0.044 mm2). Pins sit on the cell's edges: vref and the supplies on the left
 and bottom, ibias and ramp on the top, clk on the right. The top routes on metal2 to metal4.
