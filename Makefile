@@ -59,11 +59,17 @@ record:
 	$(SIGNOFF) sim signoff/declivity.toml model jitter --corner tt -j 2 --out build/record
 	tclsh model/record.tcl build/record doc
 
-# every configuration runs, and the target fails if any of them failed
+# every configuration runs, all at once (the whole macro's with 8 cores, each drawn cell's with one),
+# each into its own log, printed in turn; the target fails if any of them failed
 signoff:
-	@status=0; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c || status=1; \
+	@mkdir -p build/signoff-logs; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); j=1; [ $$n = declivity ] && j=8; \
+	  ( $(SIGNOFF) run $$c -j $$j > build/signoff-logs/$$n.log 2>&1; echo $$? > build/signoff-logs/$$n.rc ) & \
+	done; wait; \
+	status=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-logs/$$n.log; \
+	  [ "$$(cat build/signoff-logs/$$n.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 layout: $(CELLS:%=build/layout/%.gds)

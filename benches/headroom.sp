@@ -11,6 +11,17 @@ Rhold hold ramp 10
 Vrn xdut.r_n 0 dc 0
 * lifts vl by the bounce budget at point 5
 Ilift 0 xdut.vl dc 0
+* CODE 32
+* With r_n low the latch is reset and clk is high, so rst_n does not load the code register, and an
+* .op leaves its flops anywhere (code 0 at tt). The code nets are held at the reset code 32, where
+* the capacitor leg is MB1 to MB4, against the logic's outputs.
+Vcode0 xdut.code0 0 dc 0
+Vcode1 xdut.code1 0 dc 0
+Vcode2 xdut.code2 0 dc 0
+Vcode3 xdut.code3 0 dc 0
+Vcode4 xdut.code4 0 dc 0
+Vcode5 xdut.code5 0 dc {vdd}
+Vcode6 xdut.code6 0 dc 0
 * each .op tags its plot with its point number
 Vtag tag 0 dc 0
 Rtag tag 0 1k

@@ -99,6 +99,34 @@ the CI run; their tt point, 3.941 MHz, is the CI's.
 
 ![frequency against supply](plot_freq_supply.png)
 
+## Sync and the slope output (second release)
+
+Figures from this issue's whole run of `signoff run signoff/declivity.toml` (the working tree of
+commit bfdfa87 before the headroom deck's code-32 hold, 2026-12-25), on the schematic
+(declivity_schematic, with dcl_sync as the kit's standard cells at transistor level), at tt, ss, ff
+and ss_lowrc, each at -40 and 125 C; sync at 4 MHz through 1 kohm with 2 ns edges.
+
+| parameter | min | max | limit | notes |
+|---|---|---|---|---|
+| cycles to lock, 4 MHz | 10 | 31 (ff, -40 C) | at most 64 | |
+| sync edge to clk fall | 0.63 ns | 1.75 ns (ss_lowrc, -40 C) | at most 5 ns | |
+| ramp swing in lock, of the free-running swing | 87.8% (ss_lowrc, -40 C) | 95.8% | 85 to 100% | |
+| slipped cycles in lock | 0 | 0 | 0 | |
+| shortest clk high, whole run | 32.4 ns (ff, -40 C) | | at least 15 ns | |
+| holdover period over the sync period | 1.041 | 1.108 | 1.0 to 1.2 | |
+| maximum duty in lock | 96.7% | 97.8% | at least 92% | |
+| cycles to lock, 3.2 / 5.6 MHz, tt | 14 / 10 | | at most 64 | swing 88.7 to 95.1% |
+| islope peak | 16.9 uA (ss, 125 C) | 23.1 uA (ss_lowrc, -40 C) | 15 to 25 uA | into 10 kohm with 1 pF |
+| islope nonlinearity, 10% to 90% of the ramp | 0.13% | 0.83% | at most 2% of the peak | |
+| islope 15 ns after clk falls | 0.61 uA | 0.93 uA (ff, -40 C) | at most 1 uA | the ideal line gives about 0.86 uA there at tt, -40 C, as the next ramp has begun |
+| frequency shift, 10 kohm against 1.0 V | 0% | 0.0052% | at most 0.2% | |
+
+In lock the sync edge ends each ramp near vn (two string units below vh); the code moves one step of
+1/16 unit a decision, so the ramp's swing dithers by a few percent from cycle to cycle. Out of range
+(sync held high, 1 MHz, 10 MHz, a glitch), the macro keeps clk high at least 15 ns and no period over
+1 us, and returns to the reset code after an unlocked loss (sync_abuse at tt, CI). The chip keeps sync
+in its range and reads locked.
+
 ## Mismatch
 
 With fixed-seed mismatch of every device at tt, on the schematic (declivity_schematic: the transistor

@@ -177,3 +177,125 @@ BENCH --corner C` unless a note says otherwise.
 - Fix: osc counts the rising clk edges of its first run and, with fewer than four, runs again for
   4.4 us (down to about 1 MHz). Runs of the working macro are unchanged; the measurement tests gained
   the case osc_slow_macro (2.08 MHz).
+
+# Second release
+
+## 15. The capacitor DAC as R-2R steps 2.70% at its worst code
+- Seen: a first DAC split the capacitor leg's fine bits with an R-2R ladder of mirror units; the dac
+  bench's largest step was 2.70% of I_C0 against 2.5%.
+- Cause: each rung of the ladder halves the current through a device whose VDS changes with the code,
+  so the binary weights are off by the mirror's output conductance at the major carries.
+- Fix: whole units for code4 to code6 (one, two and four units, the reset code's two on code5) and one
+  top device over 15 equal branches for code3 to code0 (8, 4, 2 and 1). Equal branches under one top
+  split its current equally on any model, so only the top's strength sets the fine step; it is W 5.2,
+  not 5, because a unit top gives 1.4 to 3.7% less than 1/16 unit a branch on the kit's models.
+
+## 16. Constant inputs from the kit's tie cell did not simulate
+- Seen: benches that hold the DAC at a fixed code with sky130_fd_sc_hd__conb_1 did not load.
+- Cause: the kit's conb_1 is two sky130_fd_pr__res_generic_po resistors, and the kit's ngspice models
+  hold no such subcircuit (models_global.spice names only its mismatch parameter).
+- Fix: a kit inverter with its input on a rail stands for each constant (benches/model/blocks.sp);
+  the flow's netlist has no constant outputs, so dcl_sync needs no tie cell.
+
+## 17. The lock at 3.2 MHz, ff, -40 C ran to code 0 and never locked (logic bench)
+- Seen: the first run of tests/logic_bench.tcl gave 39 cases and one failure: sync at 3.2 MHz with
+  ff, -40 C's free-running parameters reached code 0 and locked never rose.
+- Cause: that corner's ramp reaches vh in 172 ns at the reset code, so the lock point needs about
+  0.515x of I_C0, one or two steps inside the rail. Each decision lands a cycle late, so the dither
+  overshoots onto code 0, and the rule "a decision blocked by the rail is not clean" restarted the
+  count of clean cycles at every overshoot.
+- Fix: two blocked decisions running mean that the loop asks for a code out of range and end the
+  count; one alone is the dither's overshoot and does not (flop blocked_last). After it the bench
+  gives failures 0 and unknown_after_reset 0; with vn three units below vh (before note 21) that
+  case locked after 20 cycles at code 0, with the ramp at 86.6 to 92.1% of vh - vl at the sync edge. Lock takes 10 to 20 cycles over all corners;
+  at ss, 125 C, 5.6 MHz the ramp is at 79.3 to 99.2% at the edge (the bench does not check it).
+- The added flop takes dcl_sync to 89 cells after synthesis and 90 after the flow (logic/flow.tcl,
+  this issue's run), over the 80-cell budget; kept pending.
+
+## 18. Every flop of the logic flipped at once in the sync and ripple runs (a simulation fault)
+- Seen: the first sync run at tt (schematic) stopped at -40 C at 0.71 us, before any sync edge, with
+  "too many iterations without convergence"; the same deck run alone gave locked high for one period
+  there. The first ripple run at tt gave periods of 145 ns instead of 261 ns from 2.1 us on at 16 MHz,
+  125 C (spread 55%), and 21% at -40 C; the same pass run alone did not.
+- Cause: a single 0.5 ns time step across a clk edge of 0.1 ns. At that step every flop of dcl_sync
+  (began_accept, clean_count, holdover, the code register) went from 0 to 1 within 0.3 ns of the clk
+  fall, with all their inputs low: ngspice's truncation check at its default trtol of 7 let the Newton
+  solution jump to another state of the flops' loops. With holdover set, the code is free and reads
+  127, decoded as 95: 1.8x the current, 145 ns.
+- Fix: trtol 1 in the three benches that run the logic at a 0.5 ns step limit (sync, sync_abuse,
+  ripple). The same 1 us at -40 C then ran with no flop moving, in 63 s against 81 s for a 0.2 ns
+  step limit at trtol 7, which also holds. The benches with the default step limit (0.1 ns) were not
+  touched.
+
+## 19. Supply ripple near the switching frequency moved the period (review S6)
+- Seen: with 20 mV of sine on vdd the ripple bench (schematic, tt) spread 10 consecutive periods by
+  2.9 to 3.1% before any change, against 0.04% for the static change from 1.62 to 1.98 V.
+- Cause: two paths, each from vdd into the mirror currents. The OTA's divider tap vthrd, 133 kohm up
+  the divider, takes vdd through the n-well of the output-side pair's gates, so pg tracked a ripple at
+  1 to 4 MHz only to 91% and the mirror currents moved by 0.7% per 10 mV. vh - vl follows the string
+  current at once, while the ramp integrates the capacitor current over the period, so a current
+  modulation does not cancel within one period.
+- Attempt 1, vh filter alone (1.25 pF from vh to vl, 100 ns with R2 + R4): 0.94%.
+- Attempt 2, vthrd bypass alone (5 pF): 0.68%.
+- Attempt 3, both (vthrd 2 pF, 270 ns with the divider; vh 1.25 pF): at most 0.28% at tt and 0.36%
+  at ss_lowrc in the runs of that change. The filter sits from vh to vl, so vh still rides on vl when
+  the reset or the code moves it.
+- Result: ripple_spread_pct 0.158% (-40 C) and 0.108% (125 C) at tt, schematic, at trtol 1 (note 18;
+  this issue's run of ripple at tt). The earlier figures at the default trtol were taken with the
+  step control that note 18 found at fault, so they are an upper bound.
+
+## 20. islope: no input pair follows the ramp from 0.2 to 1.0 V at 1.62 V, ss, -40 C
+- Seen: the plan's amplifier with its pair on the ramp itself ran out of tail headroom at the ramp's
+  top (pfet pair) or at its valley (nfet pair) at ss, -40 C, 1.62 V.
+- Fix: a capacitive divider (52 fF over 162 fF) copies the ramp above its valley, scaled to 0 to
+  0.2 V, on d; the amplifier's pfet pair sits at 0 to 0.2 V, where it keeps its tail in saturation at
+  every corner, and forces d across 10 kohm of string units; a matched copy sources islope. During the
+  reset d is shorted to s, so the loop restarts balanced, and the amplifier's output g is held at a
+  replica's gate voltage so that the next ramp starts at once. headroom_slope (VDS - VDsat of the
+  block's devices, ramp at top and valley, islope into 1.0 V) stands for the choice.
+- The slope bench's first runs read a few tenths of a microampere of ringing on the current into
+  Csense as deviation from the line; the bench integrates with gear.
+- The amplifier's mirrors are small (their poles near 1 GHz), so their mismatch (about 18 mV sigma at
+  the input) is the block's weak point; the islope rows are run without mismatch, and islope's offset
+  under mismatch is open for the next issue.
+
+## 21. The lock sat on the lock-amplitude row's lower limit
+- Seen: sync_range at tt (schematic) locked at 3.2 MHz with the ramp's swing in a locked period at
+  84.7 to 90.6% of the free-running swing, under the 85% limit; at 4 MHz it gave 85.8 to 90.7%.
+- Cause: the loop holds the ramp at vn at the sync edge (less cmp_near's delay times the slope).
+  With vn three of the string's 24 units below vh, that is 87.5% of vh - vl, and the free-running
+  swing is about 3% more than vh - vl (cmp_hi's delay times the slope, and the switch's charge
+  injection under vl), so the lock centred on 85% of the free-running swing. At 3.2 MHz the slope is
+  lower and vl with it (I_C R3 falls with the code), which moves the lock lower still.
+- Fix: vn two units below vh (91.7% of vh - vl). The logic bench with the model's VN moved the same way
+  gives the ramp at the edge 89.4 to 98.8% of vh - vl at 3.2 and 4 MHz at every corner (87.0 to 93.1%
+  with three units), and up to 105% at 5.6 MHz at ss, where the sync edge comes during cmp_hi's delay
+  (the edge still ends the ramp: no slip in the model).
+
+## 22. The whole sign-off ran for hours with the logic at transistor level
+- Seen: with dcl_sync's 89 cells in every run of the macro, osc at one corner took over 5 minutes
+  on a loaded machine, and the first whole `signoff run` of this issue had finished only osc's nine
+  runs after 25 minutes; CI must stay under 30.
+- Fix: every transient bench of the macro runs with KLU, trtol 1 and a 0.5 ns step limit (the block
+  benches of the model, which time ns delays, keep the default). osc at tt, schematic: 4.0581 MHz in
+  97 s against 4.0593 MHz in 168 s with KLU alone and 4.0552 MHz at the default settings; duty
+  97.65 / 97.64 / 97.63%, nonlinearity 0.549 / 0.543 / 0.522%, ramp_slope_err 1.417 / 1.426 / 1.466%
+  (one run each, the same netlist).
+
+## 23. cmp_hi's noise bandwidth halved on extraction (jitter bench)
+- Seen: the first release's jitter bench found cmp_hi's noise bandwidth 23.6 MHz on the schematic
+  and 2.1 MHz on the leaves' extraction, and the estimate 183 against 95 ps.
+- Cause: the bench linearised cmp_hi at its trip point, where its inverters have a gain of about
+  1,500. The extracted cell's sub-femtofarad couplings from out, yb and y2 back to the first stage
+  close a loop at that gain, which exists only within microvolts of the trip point, and its pole
+  narrowed the response; the ramp crosses those microvolts in picoseconds. Neither figure was the
+  comparator's own, and the extracted one was the further off.
+- Fix: the bench linearises each comparator 1 mV past its trip point, where the inverters are
+  saturated, and takes the noise at the second stage (cmp_hi's y, cmp_lo's o2). In the runs of that
+  change the -3 dB bandwidth of cmp_hi's first stages came to about 22 MHz on the schematic and 14 MHz
+  extracted.
+- Open: on the second release's circuit the bench stops at its own checks (this issue's run at tt,
+  schematic: the capacitance probe reads 48.9 pF where C is 2.44 pF, with or without dcl_slope on
+  the ramp, and neither comparator's output is saturated 1 mV past the trip point that the bisection
+  gives, which sits 183 mV (cmp_hi) and 864 mV (cmp_lo) from its threshold), so period_jitter has no
+  figure; the cause is not found yet, and the row stands pending.
