@@ -18,6 +18,8 @@ Xlatch vdd 0 s_n lo rnf pb ramp vl clk armed dcl_latch
 Xslope vdd 0 ramp clk pb islope     dcl_slope
 Xtlo   vdd 0 0 vdd vdd lo           sky130_fd_sc_hd__inv_1
 Xthi   0 0 0 vdd vdd hi             sky130_fd_sc_hd__inv_1
+* the logic's locked output is left out: its load's input held low
+Vlocked locked 0 dc 0
 Cw_ramp ramp 0 12f
 Cw_vl   vl   0 10f
 Cw_vh   vh   0 6f

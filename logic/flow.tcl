@@ -27,7 +27,14 @@ foreach name {FLOW_HOME PDK_ROOT} {
 set root [pwd]
 set config [file join $root logic config.mk]
 if {![file readable $config]} { fail "run from the project's root ($config not found)" }
-set work [file normalize [expr {$argc > 0 ? [lindex $argv 0] : "build/logic/flow"}]]
+# under signoff, the run's own folder; else build/logic/flow
+if {$argc > 0} {
+    set work [file normalize [lindex $argv 0]]
+} elseif {[info exists ::env(SIGNOFF_DIR)]} {
+    set work [file normalize $::env(SIGNOFF_DIR)/flow]
+} else {
+    set work [file normalize build/logic/flow]
+}
 file delete -force $work
 file mkdir $work
 

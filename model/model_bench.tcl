@@ -198,7 +198,7 @@ proc mb::main {} {
         lappend defs -Pdeclivity_run.[string toupper $p]=[dict get $found $p]
     }
     lappend defs -Pdeclivity_run.VDD=$::env(SIGNOFF_VDD)
-    if {[catch {exec iverilog -g2012 -o model.vvp {*}$defs \
+    if {[catch {exec iverilog -g2012 -I$root -o model.vvp {*}$defs \
             $root/model/declivity.sv $root/model/declivity_run.sv 2>@1} message]} {
         error "iverilog failed: $message"
     }

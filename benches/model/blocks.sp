@@ -14,6 +14,8 @@ Xlatch vdd 0 s_n lo r_n pb ramp vl clk armed dcl_latch
 Xslope vdd 0 ramp clk pb islope       dcl_slope
 Xtlo   vdd 0 0 vdd vdd lo             sky130_fd_sc_hd__inv_1
 Xthi   0 0 0 vdd vdd hi               sky130_fd_sc_hd__inv_1
+* the logic's locked output is left out: its load's input held low
+Vlocked locked 0 dc 0
 * cmp_hi's own load: a second latch input, its switch idle
 Xhiload vdd 0 s_hi lo vaux pb 0 0 clk_idle armed_idle dcl_latch
 

@@ -45,47 +45,61 @@ their schematics until they are drawn.
 
     T = C (VH - VL) / I_C + t_d = C (R2 + R4) (k_S / k_C) + t_d
 
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vref | input | 0.6 V reference |
+| ibias | input | 2 uA bias into the pin |
+| ramp | output | the ramp, about 0.2 to 1.0 V |
+| clk | output | high while the ramp charges (maximum-duty clock) |
+| sync | input | the chip's switching clock, 3.2 to 5.6 MHz; idle low |
+| rst_n | input | low while the supply rises; loads the reset code 32 |
+| islope | output | slope-compensation current, 15 to 25 uA at the ramp's peak, sourced, 0 to 1.0 V |
+| locked | output | high once sync is locked |
+
 ## Results
 
-doc/datasheet.md has the full figures, the model and the plots. The figures below are from one run:
-`.ci/run` in a fresh clone of commit 5f6e1a1 on 2026-12-25 (`make test`: the measurement and model
-tests, the layout, then `signoff run` on every configuration in signoff/; 20 min 33 s of wall time).
-In that run osc, supply, startup, drift and the model bench simulate signoff's extraction of the drawn
-top (every block and the top's wiring, capacitance only, with the clk load's kit inverter extracted
-from the kit's layout), ota_loop and jitter the leaves' extractions, and osc_schematic and headroom the
-schematic (declivity_schematic: the transistor netlists of osc/ with wire loads taken from the
-extraction). "Worst" is over the corners tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
-Every configuration ends in `SIGNOFF PASS`; signoff/pending holds no row. A second `.ci/run`, in a
-fresh clone of commit 7782a42 with the locked files beside it (so the lock check ran too; 14 min 26 s),
-ended the same way with the same figures; only documents and signoff/pending's comment had changed.
+doc/datasheet.md has the full figures, the model and the plots. While the second release's blocks are
+on their schematics, every row of signoff/declivity.toml runs on the schematic: declivity_schematic,
+the transistor netlists of osc/ with estimated wire loads, dcl_sync as the kit's standard cells at
+transistor level (no row runs on an extraction of the macro; ota_loop and jitter take the extractions
+of the blocks still drawn: dcl_bias, dcl_cmp_hi, dcl_cmp_lo). The figures below are from this issue's
+whole run of `signoff run signoff/declivity.toml` (commit bfdfa87 with the headroom deck before its
+code-32 hold, 2026-12-25); the CI run that closes this issue is named in its closing note. "Worst" is
+over tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
 
 | row | limit | worst (where) | view |
 |---|---|---|---|
-| freq_typ | 3.8 to 4.2 MHz, tt | 3.941 MHz | extracted |
-| freq_typ_schematic | 3.8 to 4.2 MHz, tt | 4.062 MHz | schematic |
-| freq_corners | 2.8 to 5.6 MHz | 2.990 (ss, 125 C) to 5.234 MHz (ff, -40 C) | extracted |
-| supply_change | at most 1.5% | 0.495% (ss_lowrc, -40 C) | extracted |
-| ramp_nonlinearity | at most 2% | 0.285% (ss, -40 C) | extracted |
-| max_duty | at least 92% | 94.03% (ss_lowrc, 125 C) | extracted |
-| freq_sigma | sigma/mean at most 0.015 | 0.0072 (30 samples, tt) | schematic |
-| supply_current | at most 250 uA, tt | 62.6 uA | extracted |
-| ota_phase_margin | at least 45 deg | 64.5 deg (ss, -40 C) | leaves extracted |
-| startup | 0 stuck starts | 0 of 9 cases at each corner | extracted |
-| model_agreement | at most 2% | 0.136% (ss_lowrc) | model against extracted |
-| temp_drift (stretch) | at most 10% | 8.84% (tt) | extracted |
-| period_jitter (stretch) | at most 250 ps rms | 95 ps (tt), an estimate from .noise | leaves extracted |
-| ramp_valley (project) | 0.15 to 0.25 V | 0.185 to 0.190 V | extracted |
-| ramp_peak (project) | 0.9 to 1.1 V | 1.010 to 1.027 V | extracted |
-| ramp_dip (project) | at most 2 mV | 0 mV | extracted |
-| ramp_dip_schematic (project) | at most 2 mV, tt | 0 mV | schematic |
-| ramp_slope (project) | at most 5% | 1.84% (ss_lowrc, -40 C) | extracted |
-| headroom_* (project, six rows) | VDS - VDsat at least 0.1 V | least 0.110 V (OTA tail, ss, -40 C) | schematic |
+| freq_typ, freq_typ_schematic | 3.8 to 4.2 MHz, tt | 4.063 MHz | schematic |
+| freq_corners | 2.8 to 5.6 MHz | 3.072 (ss, 125 C) to 5.420 MHz (ff, -40 C) | schematic |
+| supply_change | at most 1.5% | 0.332% (ff, -40 C) | schematic |
+| ramp_nonlinearity | at most 2% | 0.487% (ff, -40 C) | schematic |
+| max_duty | at least 92% | 96.47% (ss_lowrc, 125 C) | schematic |
+| freq_sigma | sigma/mean at most 0.015 | about 0.0065 (30 samples, tt) | schematic |
+| supply_current | at most 250 uA, tt | 123.2 uA | schematic |
+| ota_phase_margin | at least 45 deg | 80.1 deg (ss, -40 C) | leaves extracted |
+| startup | 0 stuck starts | 0 of 10 cases at each corner | schematic |
+| temp_drift (stretch) | at most 10% | 8.67% (tt) | schematic |
+| period_jitter (stretch) | at most 250 ps rms | no figure: the bench stops at its own checks (pending, design note 23) | leaves extracted |
+| ramp_valley, ramp_peak, ramp_dip, ramp_slope (project) | | 0.183 to 0.192 V; 0.998 to 1.009 V; 0 mV; 2.46% (ff, -40 C) | schematic |
+| sync: lock_cycles | at most 64 | 31 (ff, -40 C) | schematic |
+| sync: sync_delay | at most 5 ns | 1.75 ns (ss_lowrc, -40 C) | schematic |
+| sync: lock_amplitude | 85 to 100% | 87.8 to 95.8% | schematic |
+| sync: slips, min_high | 0; at least 15 ns | 0; 32.4 ns (ff, -40 C) | schematic |
+| sync: holdover_ratio, lock_duty | 1.0 to 1.2; at least 92% | 1.041 to 1.108; 96.7% | schematic |
+| sync_range at 3.2 and 5.6 MHz (tt) | as sync | lock in 14 and 10 cycles, swing 88.7 to 95.1% | schematic |
+| sync_abuse (tt) | clk high at least 15 ns, no period over 1 us, reset code after loss | see the closing note's CI run | schematic |
+| islope_peak | 15 to 25 uA | 16.9 (ss, 125 C) to 23.1 uA (ss_lowrc, -40 C) | schematic |
+| islope_nonlin, islope_reset | at most 2%; at most 1 uA | 0.83%; 0.93 uA (ff, -40 C) | schematic |
+| islope_load_shift | at most 0.2% | 0.0052% | schematic |
+| ripple_spread | at most 1% | see the closing note's CI run (0.158% at tt) | schematic |
+| logic: failures, unknown_after_reset | 0, 0 | 0, 0 (39 cases) | model in Icarus |
+| flow: violations, setup and hold slack | 0; at least 0 ns | 0; 0.18 ns setup at the slow corner | stock flow |
 
-The planted faults are all caught in that run: a mirror drain strip on the wrong leg in dcl_core's
-layout (LVS), clk taken from the latch state qb (ramp_dip_schematic, 5.47 mV), and one drain strip of
-the capacitor leg on vdd in dcl_core's schematic and layout together (freq_typ, 2.062 MHz). Design
-budgets missed with no limit at stake (clk low time, the comparators' delays) are listed in the
-datasheet's last section and in doc/design_notes.md.
+model_agreement, headroom_* and the remaining rows are in the CI run's report. signoff/pending lists
+what is open: the cells redrawn in the next issue (dcl_core, dcl_latch, dcl_ota and the top, whose
+first-release layouts no longer match), the second release's layouts, period_jitter, and dcl_sync's
+cell budget.
 
 ## Layout
 
@@ -111,6 +125,10 @@ clk on the right edge.
     make test         # the measurement and model tests, the GDS of every cell, then `signoff run` on
                       # every configuration in signoff/ (the CI's command)
     make model-test   # the model's Icarus testbench and the model bench's own tests
+    make logic        # the logic bench: the model with dcl_sync's RTL in Icarus
+    make flow         # the stock OpenROAD flow on dcl_sync: violations, slack, cells
+    make sync-netlist # the flow, then osc/dcl_sync.spice from its synthesised netlist
+    make sync-corners # outside CI: sync_range and sync_abuse at every corner (doc/sync_corners.md)
     make layout       # GDS of every drawn cell into build/layout (never committed)
     make layout-png   # doc/layout.png from the top's GDS
     make plots        # outside CI: doc/plot_wave.png, plot_freq_temp.png, plot_freq_supply.png
@@ -134,7 +152,8 @@ run one bench at one corner: `signoff sim signoff/declivity.toml BENCH --corner 
   sky130_fd_sc_hd's inverter as the clk load, extracted from the kit's layout).
 - Magic (8.3) with the kit's device generators, for the layout scripts; KLayout's Python (in
   $PYTHON_EXE) for the layout picture.
-- Icarus Verilog (13) for the real-number model, its testbench and the model bench.
+- Icarus Verilog (13) for the real-number model, its testbench, the model bench and the logic bench.
+- Yosys (with read_slang) and OpenROAD through the stock OpenROAD flow at $FLOW_HOME, for dcl_sync.
 - tclsh (8.6) for the measurement tests, the model bench and the plot scripts; make, bash.
 - gnuplot (Debian's gnuplot-nox) for the plots and the model record, outside CI.
 
@@ -142,10 +161,11 @@ run one bench at one corner: `signoff sim signoff/declivity.toml BENCH --corner 
 
 | path | what |
 |---|---|
-| osc/ | the circuit: one block a file (dcl_bias, dcl_ota, dcl_core, dcl_cmp_hi, dcl_cmp_lo, dcl_latch), the top declivity (the layout's LVS reference) and declivity_schematic (the same wiring with wire loads taken from the extraction) |
+| osc/ | the circuit: one block a file (dcl_bias, dcl_ota, dcl_core, dcl_cmp_hi, dcl_cmp_lo, dcl_latch, dcl_slope; dcl_sync generated from the logic's synthesised netlist), the top declivity (the layout's LVS reference) and declivity_schematic (the same wiring with wire loads taken from the extraction) |
 | layout/ | one Magic Tcl script a cell, lib.tcl (placing and wiring procedures), png.py (the picture) |
-| model/ | declivity.sv (the real-number model), declivity_run.sv (a free-running top), model_bench.tcl (the model bench), record.tcl (the long record) |
-| benches/ | ngspice decks: osc, osc_schematic, osc_leaves, supply, startup, ota_loop, drift, jitter, headroom; model/ holds the model bench's decks; blocks/ each comparator's and the latch's own bench; sweeps.toml and plots.toml configure the runs outside CI; plots.tcl and sensitivity.tcl make their documents |
+| logic/ | dcl_sync.sv (the sync logic's RTL), dcl_sync.sdc, config.mk and flow.tcl (the stock OpenROAD flow on it), spice_netlist.tcl (the synthesised netlist typed into osc/dcl_sync.spice) |
+| model/ | declivity.sv (the real-number model, with dcl_sync's RTL inside), declivity_run.sv (a free-running top), model_bench.tcl (the model bench), record.tcl (the long record) |
+| benches/ | ngspice decks: osc, osc_schematic, osc_leaves, supply, startup, ota_loop, drift, jitter, headroom, sync (and sync_range), sync_abuse, slope, ripple; model/ holds the model bench's decks; blocks/ each comparator's and the latch's own bench; sweeps.toml and plots.toml configure the runs outside CI; plots.tcl and sensitivity.tcl make their documents |
 | signoff/ | declivity.toml (kind models), declivity.limits.toml (an equal copy of the locked file), one kind-analog configuration for each drawn cell (dcl_*.toml, declivity_top.toml), pending (open items: none now) |
-| tests/ | meas_test.tcl (known-answer tests of the benches' measurements), model_tb.sv (the model's testbench), model_bench_test.tcl and model_blocks_test.tcl (the model bench's tests); cases/ their cases and stand-ins; faults/ the planted faults |
+| tests/ | meas_test.tcl (known-answer tests of the benches' measurements), model_tb.sv (the model's testbench), model_bench_test.tcl and model_blocks_test.tcl (the model bench's tests); logic_tb.sv, logic_tb_pkg.sv and logic_bench.tcl (the logic bench); cases/ their cases and stand-ins; faults/ the planted faults |
 | doc/ | datasheet.md, blocks.md (each block), benches.md (each bench and its measurements), design_notes.md (each design failure, cause and fix), design_review.rst (every review finding and its state), sweeps.md, sensitivity.md and model_record.md (runs outside CI), the plots and layout.png |
