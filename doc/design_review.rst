@@ -163,8 +163,8 @@ as `.ci/run` makes it, on the commit that the README's results name; its rows ru
      - sync at every corner and both temperature ends (lock_cycles at most 64, CI, schematic);
        sync_range at 3.2 and 5.6 MHz (CI at tt; `make sync-corners`); the logic bench's lock cases at
        each corner's free-running parameters (CI).
-     - shown at tt: lock in 15 cycles (-40 C) and 10 (125 C) (sync at tt, schematic, this issue's run);
-       logic bench: lock in 10 to 20 cycles over every case, failures 0.
+     - shown: lock in 10 to 31 cycles (ff, -40 C) over every corner at 4 MHz, 14 and 10 at 3.2 and
+       5.6 MHz at tt (schematic, this issue's whole run); logic bench: 10 to 20 cycles, failures 0.
    * - S2
      - The level guard scales with the code, so the minimum clk high time fails by construction at
        5.6 MHz; out of range, 10 MHz locked at ff, -40 C, and locked rose while the loop ran 2:1.
@@ -175,7 +175,9 @@ as `.ci/run` makes it, on the commit that the README's results name; its rows ru
        to 32.
      - sync_abuse (held high, 1 MHz, 10 MHz, a 20 ns glitch, then idle; CI at tt, `make
        sync-corners`); the logic bench's abuse cases (CI).
-     - shown in the logic bench (model); sync_abuse at tt in this issue's CI run.
+     - shown: logic bench (model) at every corner's parameters; sync_abuse at tt, schematic: shortest
+       clk high 92.1 ns, longest period 262 ns, no stuck clock, return to the reset code within 0.04%
+       (this issue's whole run of declivity.toml).
    * - S3
      - In lock the near sample is marginal every other cycle; read at the clk fall that the same edge
        causes, an unresolved sample can split a binary counter's carry (32 to 63) and lose lock.
@@ -193,7 +195,8 @@ as `.ci/run` makes it, on the commit that the README's results name; its rows ru
        with rst_n low.
      - the logic bench's reset test (unknown_after_reset, CI); startup's cases with rst_n released
        after the supply ramp (CI).
-     - shown in the logic bench (unknown_after_reset 0); startup in this issue's CI run.
+     - shown: logic bench (unknown_after_reset 0); startup at every corner, schematic, 0 stuck of 10
+       cases, among them rst_n released 50 ns and 1 us after the supply ramp (this issue's whole run).
    * - S5
      - Off DAC units steered into vl would put 29.8 uA through R3, shorten R3 C_vl and raise the early
        slope error past the 5% row.
@@ -202,7 +205,8 @@ as `.ci/run` makes it, on the commit that the README's results name; its rows ru
        carries the first release's current; the slope divider is 52 fF in series.
      - every first-release row on the new circuit at every corner (CI, schematic), ramp_slope among
        them; the dac bench.
-     - see the README's results for this issue's CI run.
+     - shown: every first-release row met at every corner and both temperature ends on the
+       schematic, ramp_slope at most 2.46% (ff, -40 C) (this issue's whole run of declivity.toml).
    * - S6
      - Supply ripple near the switching frequency spreads the period by several percent (a 100 mV
        step spreads six periods by 3.3% on the drawn macro at tt), against 0.04% static.
@@ -211,4 +215,4 @@ as `.ci/run` makes it, on the commit that the README's results name; its rows ru
        string's instant response against the ramp's integration: vthrd bypassed (2 pF) and vh
        filtered (1.25 pF to vl), three attempts (design note 19).
      - ripple at every corner and both temperature ends (ripple_spread_pct at most 1, CI, schematic).
-     - shown at tt: 0.158% (-40 C), 0.108% (125 C) (ripple at tt, schematic, this issue's run).
+     - shown: at most 0.229% (ss_lowrc, -40 C) over every corner (schematic, this issue's whole run).

@@ -68,6 +68,12 @@ and bottom, ibias and ramp on the top, clk on the right. The top routes on metal
 
 ## Electrical characteristics
 
+The table below is the first release's, on its extracted layout. The second release changed dcl_core,
+dcl_latch and dcl_ota and added blocks that are not drawn yet, so its figures are on the schematic:
+in this issue's whole run of signoff/declivity.toml every row below is met at every corner (the
+README's results table: 3.072 to 5.420 MHz, supply change at most 0.332%, nonlinearity at most
+0.487%, duty at least 96.47%, supply current 123.2 uA at tt with the logic, ramp slope at most 2.46%).
+
 Figures from one run, `.ci/run` in a fresh clone of commit 5f6e1a1, 2026-12-25 (`signoff run signoff/declivity.toml`): the
 extracted macro (every block and the top's wiring, capacitance only) at the corners tt (1.8 V, 27 C),
 ss (1.62 V, R and C high), ff (1.98 V, R and C low) and ss_lowrc (1.62 V, ss transistors, R and C low),
@@ -270,15 +276,18 @@ changes:
 
 ## Unmet and pending
 
-Every row of the specification is met in the CI run above, and signoff/pending holds no row; every drawn
-cell and the top pass DRC, LVS and extraction, and the three planted faults are caught. Design budgets
-that are missed, with no limit of the specification at stake:
+signoff/pending lists what is open. In short:
 
-- clk low time 9.1 to 12.9 ns against the 8 ns budget, set by cmp_lo's second stage on its extracted
-  wiring (design note 10); maximum duty keeps 2% of margin.
-- cmp_hi's delay (7.1 to 13.0 ns in the model bench) and cmp_lo's (9.6 to 10.8 ns) against their 3 ns
-  budgets (design note 5), so t_d is about 9% of T rather than 2%; the frequency stays 6.5% inside its
-  limits and the supply change under 0.5%.
-- The extracted timing capacitor includes Magic's metal4-over-MIM capacitance (about 5% of C), and C
-  was centred with it (design note 9); if that overlap capacitance is not present in silicon, the
-  macro runs a few percent fast.
+- The second release's layouts: dcl_core, dcl_latch and dcl_ota changed on their schematics, dcl_slope
+  is not drawn, dcl_sync's flow GDS is not yet a block of the top, and the top is not redrawn. Their
+  first-release layouts fail LVS against the new schematics, so every row runs on the schematic until
+  the next issue.
+- Period jitter (a stretch row that does not gate) has no figure on the second release's circuit: the
+  bench's trip-point search does not find the comparators' trip points (design note 23).
+- The planted fault latch_clk_from_qb is no longer seen by ramp_dip_schematic on the new latch.
+- dcl_sync takes 89 cells after synthesis against its budget of 80 (design note 17).
+- The first release's design budgets missed with no limit at stake: clk low time, 9.1 to 12.9 ns
+  extracted against 8 ns (design note 10; 4.7 to 7.2 ns on the schematic now, to be seen again on the
+  redrawn macro), and the comparators' delays against their 3 ns budgets (design note 5).
+- CI takes longer than its 30-minute budget with dcl_sync at transistor level in every run (design
+  note 22; the closing note of this issue gives the CI run's wall time).
