@@ -143,7 +143,9 @@ let holdover = (tf_b - tf_a)/tsync
 * SHORTEST CLK HIGH TIME
 * every rising clk edge of the run with a falling one after it; the last edges are found first, so
 * that no measure runs past the end
+let tr_last = -1
 let tf_last = -1
+meas tran tr_last when v(clk)=$vm rise=last
 meas tran tf_last when v(clk)=$vm fall=last
 let high_min = 1
 let k = 1
@@ -151,12 +153,15 @@ while k < 400
   let tr = -1
   let tf = -1
   meas tran tr when v(clk)=$vm rise=$&k
-  if (tr lt 0) or (tr ge tf_last)
+  if tr ge tf_last
     break
   end
   meas tran tf when v(clk)=$vm fall=1 from=$&tr
   if (tf - tr) lt high_min
     let high_min = tf - tr
+  end
+  if tr ge tr_last
+    break
   end
   let k = k + 1
 end

@@ -65,8 +65,11 @@ the transistor netlists of osc/ with estimated wire loads, dcl_sync as the kit's
 transistor level (no row runs on an extraction of the macro; ota_loop and jitter take the extractions
 of the blocks still drawn: dcl_bias, dcl_cmp_hi, dcl_cmp_lo). The figures below are from this issue's
 whole run of `signoff run signoff/declivity.toml` (commit bfdfa87 with the headroom deck before its
-code-32 hold, 2026-12-25); the CI run that closes this issue is named in its closing note. "Worst" is
-over tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
+code-32 hold, 2026-12-25), and were met again in the CI run: `.ci/run` in a fresh clone of commit
+8a21b32 with ../shared beside it and an empty HOME, CI_WALL of wall time, which ended the whole
+macro's configuration in CI_VERDICT and every drawn cell's in SIGNOFF PASS (dcl_bias, dcl_cmp_hi,
+dcl_cmp_lo) or SIGNOFF OPEN (dcl_core, dcl_latch, dcl_ota, declivity_top: their first-release layouts,
+pending). "Worst" is over tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
 
 | row | limit | worst (where) | view |
 |---|---|---|---|
@@ -88,15 +91,22 @@ over tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
 | sync: slips, min_high | 0; at least 15 ns | 0; 32.4 ns (ff, -40 C) | schematic |
 | sync: holdover_ratio, lock_duty | 1.0 to 1.2; at least 92% | 1.041 to 1.108; 96.7% | schematic |
 | sync_range at 3.2 and 5.6 MHz (tt) | as sync | lock in 14 and 10 cycles, swing 88.7 to 95.1% | schematic |
-| sync_abuse (tt) | clk high at least 15 ns, no period over 1 us, reset code after loss | see the closing note's CI run | schematic |
+| sync_abuse (tt) | clk high at least 15 ns, no period over 1 us, not stuck, idle return at most 1% | 92.1 ns; 262 ns; 0; 0.037% | schematic |
 | islope_peak | 15 to 25 uA | 16.9 (ss, 125 C) to 23.1 uA (ss_lowrc, -40 C) | schematic |
 | islope_nonlin, islope_reset | at most 2%; at most 1 uA | 0.83%; 0.93 uA (ff, -40 C) | schematic |
 | islope_load_shift | at most 0.2% | 0.0052% | schematic |
-| ripple_spread | at most 1% | see the closing note's CI run (0.158% at tt) | schematic |
+| ripple_spread | at most 1% | 0.229% (ss_lowrc, -40 C) | schematic |
 | logic: failures, unknown_after_reset | 0, 0 | 0, 0 (39 cases) | model in Icarus |
 | flow: violations, setup and hold slack | 0; at least 0 ns | 0; 0.18 ns setup at the slow corner | stock flow |
 
-model_agreement, headroom_* and the remaining rows are in the CI run's report. signoff/pending lists
+| model_agreement | at most 2% | 1.54% at tt (`signoff sim`, a7d592c) | model against schematic |
+| headroom_* (project, seven rows with dcl_slope) | at least 0.1 V | 0.109 V (OTA tail, ss, -40 C) (`signoff sim`, a7d592c) | schematic |
+
+Outside CI, `make sync-corners` (doc/sync_corners.md) ran sync_range and sync_abuse at every corner:
+at ss the swing in lock at 5.6 MHz reached 100.04%, at ss_lowrc the return after the glitch missed
+by 42.6% (both stand in signoff/pending), and at ff sync_range gave no figure: a loop of sync.sp
+measured a rising edge past the run's last one. With the loop mended, `signoff sim` of sync_range at ff
+met every row (lock in 23 and 10 cycles, swing 86.4 to 94.2%). signoff/pending lists
 what is open: the cells redrawn in the next issue (dcl_core, dcl_latch, dcl_ota and the top, whose
 first-release layouts no longer match), the second release's layouts, period_jitter, and dcl_sync's
 cell budget.

@@ -299,3 +299,11 @@ BENCH --corner C` unless a note says otherwise.
   the ramp, and neither comparator's output is saturated 1 mV past the trip point that the bisection
   gives, which sits 183 mV (cmp_hi) and 864 mV (cmp_lo) from its threshold), so period_jitter has no
   figure; the cause is not found yet, and the row stands pending.
+
+## 24. sync_range gave no figure at ff
+- Seen: `make sync-corners` ran sync_range at ff with every row "not measured": the measure of a
+  rising clk edge found nothing.
+- Cause: the loop over the run's clk high times stopped only at a rising edge past the last fall; a
+  run that ends on a fall asked for one rising edge more than there were.
+- Fix: the loop stops at the run's last rising edge too. sync_range at ff then met every row (lock in
+  23 and 10 cycles at 3.2 and 5.6 MHz, swing 86.4 to 94.2%; `signoff sim`, schematic).
