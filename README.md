@@ -65,11 +65,12 @@ the transistor netlists of osc/ with estimated wire loads, dcl_sync as the kit's
 transistor level (no row runs on an extraction of the macro; ota_loop and jitter take the extractions
 of the blocks still drawn: dcl_bias, dcl_cmp_hi, dcl_cmp_lo). The figures below are from this issue's
 whole run of `signoff run signoff/declivity.toml` (commit bfdfa87 with the headroom deck before its
-code-32 hold, 2026-12-25), and were met again in the CI run: `.ci/run` in a fresh clone of commit
-8a21b32 with ../shared beside it and an empty HOME, CI_WALL of wall time, which ended the whole
-macro's configuration in CI_VERDICT and every drawn cell's in SIGNOFF PASS (dcl_bias, dcl_cmp_hi,
-dcl_cmp_lo) or SIGNOFF OPEN (dcl_core, dcl_latch, dcl_ota, declivity_top: their first-release layouts,
-pending). "Worst" is over tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
+code-32 hold, 2026-12-25). The last CI run, `.ci/run` in a fresh clone of commit 8a21b32 with
+../shared beside it and an empty HOME, took 80 min 5 s and is not green: every drawn cell's
+configuration ended in SIGNOFF PASS (dcl_bias, dcl_cmp_hi, dcl_cmp_lo) or SIGNOFF OPEN (dcl_core,
+dcl_latch, dcl_ota, declivity_top: their first-release layouts, pending), but the whole macro's ended
+in SIGNOFF FAIL: 52 of its 53 rows passed, and startup's four runs hit signoff's 30-minute time-out
+with every configuration running at once. startup now declares 60 minutes; CI has not run since. "Worst" is over tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
 
 | row | limit | worst (where) | view |
 |---|---|---|---|
