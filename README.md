@@ -100,8 +100,8 @@ with every configuration running at once. startup now declares 60 minutes; CI ha
 | logic: failures, unknown_after_reset | 0, 0 | 0, 0 (39 cases) | model in Icarus |
 | flow: violations, setup and hold slack | 0; at least 0 ns | 0; 0.18 ns setup at the slow corner | stock flow |
 
-| model_agreement | at most 2% | 1.54% at tt (`signoff sim`, a7d592c) | model against schematic |
-| headroom_* (project, seven rows with dcl_slope) | at least 0.1 V | 0.109 V (OTA tail, ss, -40 C) (`signoff sim`, a7d592c) | schematic |
+| model_agreement | at most 2% | 1.62% (ss_lowrc) (CI run) | model against schematic |
+| headroom_* (project, seven rows with dcl_slope) | at least 0.1 V | 0.109 V (OTA tail, ss, -40 C); dcl_slope 0.118 V (CI run) | schematic |
 
 Outside CI, `make sync-corners` (doc/sync_corners.md) ran sync_range and sync_abuse at every corner:
 at ss the swing in lock at 5.6 MHz reached 100.04%, at ss_lowrc the return after the glitch missed

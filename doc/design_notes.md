@@ -307,3 +307,6 @@ BENCH --corner C` unless a note says otherwise.
   run that ends on a fall asked for one rising edge more than there were.
 - Fix: the loop stops at the run's last rising edge too. sync_range at ff then met every row (lock in
   23 and 10 cycles at 3.2 and 5.6 MHz, swing 86.4 to 94.2%; `signoff sim`, schematic).
+- The last CI run (fresh clone of 8a21b32, every configuration at once) took 80 min 5 s, and
+  startup's four runs, ten cases each, passed signoff's 30-minute time-out; startup now declares 60
+  minutes in its [[bench]]. CI's time stays over its budget (pending ci_wall_time).
