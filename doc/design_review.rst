@@ -3,7 +3,8 @@ declivity-clock: design review table
 
 Every finding of the project's design reviews: R1 to R8 from the review of the plan, C1 to C4 from the
 second review of the plan, R9 to R12 from the review of the first transistor cut and of the layout,
-extraction and model plan, S1 to S6 from the review of the second release's plan (sync and islope). State is one of: shown (a test or run shows the fix holds), open (not yet
+extraction and model plan, S1 to S6 from the review of the second release's plan (sync and islope),
+D1 from a review of the datasheet and README. State is one of: shown (a test or run shows the fix holds), open (not yet
 shown), missed (shown not to hold, with its figure). "CI" means `signoff run signoff/declivity.toml`
 as `.ci/run` makes it, on the commit that the README's results name; its rows run on the extracted macro
 (osc, supply, startup, drift), on the leaves' extractions (ota_loop, jitter) or on the schematic
@@ -216,3 +217,10 @@ as `.ci/run` makes it, on the commit that the README's results name; its rows ru
        filtered (1.25 pF to vl), three attempts (design note 19).
      - ripple at every corner and both temperature ends (ripple_spread_pct at most 1, CI, schematic).
      - shown: at most 0.229% (ss_lowrc, -40 C) over every corner (schematic, this issue's whole run).
+   * - D1
+     - Datasheet and README: locked read as a settled swing; islope's limits given for the part.
+     - medium
+     - Stated: locked stays high through an in-range sync step; islope's rows hold without mismatch
+       only.
+     - none (documents)
+     - open: both behaviours stand.

@@ -54,8 +54,8 @@ their schematics until they are drawn.
 | clk | output | high while the ramp charges (maximum-duty clock) |
 | sync | input | the chip's switching clock, 3.2 to 5.6 MHz; idle low |
 | rst_n | input | low while the supply rises; loads the reset code 32 |
-| islope | output | slope-compensation current, 15 to 25 uA at the ramp's peak, sourced, 0 to 1.0 V |
-| locked | output | high once sync is locked |
+| islope | output | slope-compensation current, 15 to 25 uA at the ramp's peak without mismatch, sourced, 0 to 1.0 V |
+| locked | output | high once sync is locked; stays high through a step of the sync frequency while the swing re-settles |
 
 ## Results
 

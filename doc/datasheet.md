@@ -47,8 +47,8 @@ only once the switch is off.
 | clk | output | CMOS, vss to vdd | high while the ramp charges; characterised into sky130_fd_sc_hd__inv_2 plus 20 fF |
 | sync | input | CMOS, vss to vdd | the chip's switching clock, 3.2 to 5.6 MHz; a rising edge with clk high and armed set ends the ramp; idle low; characterised through 1 kohm with 2 ns edges |
 | rst_n | input | CMOS, vss to vdd | low while the supply rises; low clears the sync request and locked at once and loads code 32 at the next clk fall |
-| islope | output | 0 to 1.0 V | slope-compensation current, sourced: I_pk (ramp - valley) / (peak - valley), I_pk 15 to 25 uA; characterised into 10 kohm with 1 pF and into 1.0 V |
-| locked | output | CMOS, vss to vdd | high after 8 clean cycles of sync; low at the code's rails; characterised into sky130_fd_sc_hd__inv_2 |
+| islope | output | 0 to 1.0 V | slope-compensation current, sourced: I_pk (ramp - valley) / (peak - valley), I_pk 15 to 25 uA without mismatch; characterised into 10 kohm with 1 pF and into 1.0 V |
+| locked | output | CMOS, vss to vdd | high after 8 clean cycles of sync; low at the code's rails; stays high through a step of the sync frequency within its range, while the code moves to its new value one step a cycle; characterised into sky130_fd_sc_hd__inv_2 |
 
 The macro is 280 x 156 um (0.044 mm2). Pins sit on the cell's edges: vref and the supplies on the left
 and bottom, ibias and ramp on the top, clk on the right. The top routes on metal2 to metal4.
@@ -116,22 +116,23 @@ and ss_lowrc, each at -40 and 125 C; sync at 4 MHz through 1 kohm with 2 ns edge
 |---|---|---|---|---|
 | cycles to lock, 4 MHz | 10 | 31 (ff, -40 C) | at most 64 | |
 | sync edge to clk fall | 0.63 ns | 1.75 ns (ss_lowrc, -40 C) | at most 5 ns | |
-| ramp swing in lock, of the free-running swing | 87.8% (ss_lowrc, -40 C) | 95.8% | 85 to 100% | |
+| ramp swing in lock, of the free-running swing | 87.8% (ss_lowrc, -40 C) | 95.8% | 85 to 100% | the steady lock at a fixed sync frequency; after a step of the sync frequency the swing fails this row, with locked high, until the code has reached its new value |
 | slipped cycles in lock | 0 | 0 | 0 | |
 | shortest clk high, whole run | 32.4 ns (ff, -40 C) | | at least 15 ns | |
 | holdover period over the sync period | 1.041 | 1.108 | 1.0 to 1.2 | |
 | maximum duty in lock | 96.7% | 97.8% | at least 92% | |
 | cycles to lock, 3.2 / 5.6 MHz, tt | 14 / 10 | | at most 64 | swing 88.7 to 95.1% |
-| islope peak | 16.9 uA (ss, 125 C) | 23.1 uA (ss_lowrc, -40 C) | 15 to 25 uA | into 10 kohm with 1 pF |
-| islope nonlinearity, 10% to 90% of the ramp | 0.13% | 0.83% | at most 2% of the peak | |
-| islope 15 ns after clk falls | 0.61 uA | 0.93 uA (ff, -40 C) | at most 1 uA | the ideal line gives about 0.86 uA there at tt, -40 C, as the next ramp has begun |
+| islope peak | 16.9 uA (ss, 125 C) | 23.1 uA (ss_lowrc, -40 C) | 15 to 25 uA | into 10 kohm with 1 pF; without mismatch |
+| islope nonlinearity, 10% to 90% of the ramp | 0.13% | 0.83% | at most 2% of the peak | without mismatch |
+| islope 15 ns after clk falls | 0.61 uA | 0.93 uA (ff, -40 C) | at most 1 uA | the ideal line gives about 0.86 uA there at tt, -40 C, as the next ramp has begun; without mismatch. With mismatch the slope amplifier's offset makes each of these three islope rows fail its limit |
 | frequency shift, 10 kohm against 1.0 V | 0% | 0.0052% | at most 0.2% | |
 
 In lock the sync edge ends each ramp near vn (two string units below vh); the code moves one step of
 1/16 unit a decision, so the ramp's swing dithers by a few percent from cycle to cycle. Out of range
 (sync held high, 1 MHz, 10 MHz, a glitch), the macro keeps clk high at least 15 ns and no period over
 1 us, and returns to the reset code after an unlocked loss (sync_abuse at tt, CI). The chip keeps sync
-in its range and reads locked.
+in its range and reads locked; locked does not show that the swing has settled after a change of the
+sync frequency.
 
 ## Mismatch
 
@@ -285,6 +286,8 @@ signoff/pending lists what is open. In short:
 - Period jitter (a stretch row that does not gate) has no figure on the second release's circuit: the
   bench's trip-point search does not find the comparators' trip points (design note 23).
 - The planted fault latch_clk_from_qb is no longer seen by ramp_dip_schematic on the new latch.
+- islope under mismatch fails its peak, nonlinearity and 15 ns limits, because of the slope
+  amplifier's offset. The slope bench runs without mismatch, so signoff/pending has no row for it.
 - dcl_sync takes 89 cells after synthesis against its budget of 80 (design note 17).
 - The first release's design budgets missed with no limit at stake: clk low time, 9.1 to 12.9 ns
   extracted against 8 ns (design note 10; 4.7 to 7.2 ns on the schematic now, to be seen again on the
