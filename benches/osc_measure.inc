@@ -2,19 +2,45 @@
 .options klu trtol=1
 .control
 * RUN
+* In segments: the run pauses at 0.6 us and every 0.1 us after, and ends at the first pause 40 ns past
+* the fourth rising clk edge (the last figure needs 20 ns past it), or at 4.4 us, so a slow macro
+* prints its frequency instead of failing a measure.
 save v(ramp) v(clk) v(vl_probe) i(vsup)
-tran 0.1n 1.6u 0 0.5n
-* SLOW MACRO
-* Under about 2.6 MHz the run holds fewer than four rising clk edges: it runs again for 4.4 us, so a
-* slow macro prints its frequency instead of failing a measure.
-let clk_up = v(clk) gt vhalf
-let last = length(clk_up) - 1
-let clk_before = clk_up[0,last-1]
-let clk_after = clk_up[1,last]
-let rises = mean((clk_after - clk_before) gt 0)*length(clk_after)
-if rises < 3.5
-  tran 0.1n 4.4u 0 0.5n
+let t_stop = 4.4e-6
+let t_next = 0.6e-6
+set t_next = "$&t_next"
+stop when time > $t_next
+tran 0.1n 4.4u 0 0.5n
+let seg = 0
+while seg lt 50
+  let seg = seg + 1
+  let t_end = time[length(time)-1]
+  if (t_end ge 0.999*t_stop) or (t_end lt 0.999*$t_next)
+    break
+  end
+  * rising edges so far, counted on the vector so that no measure fails
+  let clk_up = v(clk) gt vhalf
+  let last = length(clk_up) - 1
+  let clk_before = clk_up[0,last-1]
+  let clk_after = clk_up[1,last]
+  let rises = mean((clk_after - clk_before) gt 0)*length(clk_after)
+  if rises gt 3.5
+    meas tran tr4_seen when v(clk)=$&vhalf rise=4
+    if t_end ge (tr4_seen + 40e-9)
+      break
+    end
+  end
+  let t_next = t_end + 0.1e-6
+  set t_next = "$&t_next"
+  delete all
+  if t_next lt t_stop
+    stop when time > $t_next
+  else
+    set t_next = "$&t_stop"
+  end
+  resume
 end
+delete all
 
 * PERIOD AND SUPPLY CURRENT
 let vm = vhalf

@@ -23,7 +23,44 @@ foreach load 1 2
     alter rsense = 2
     alter vsense dc = 1.0
   end
+  * in segments: pauses at 0.8 us and every 0.1 us after, ends 40 ns past the fifth rising clk edge
+  * (the last figure is 15 ns after the clk fall before it), or at 1.8 us
+  let t_stop = 1.8e-6
+  let t_next = 0.8e-6
+  set t_next = "$&t_next"
+  delete all
+  stop when time > $t_next
   tran 0.1n 1.8u 0 0.5n
+  let seg = 0
+  while seg lt 20
+    let seg = seg + 1
+    let t_end = time[length(time)-1]
+    if (t_end ge 0.999*t_stop) or (t_end lt 0.999*$t_next)
+      break
+    end
+    * rising edges so far, counted on the vector so that no measure fails
+    let clk_up = v(clk) gt $vm
+    let last = length(clk_up) - 1
+    let clk_before = clk_up[0,last-1]
+    let clk_after = clk_up[1,last]
+    let rises = mean((clk_after - clk_before) gt 0)*length(clk_after)
+    if rises gt 4.5
+      meas tran tr5_seen when v(clk)=$vm rise=5
+      if t_end ge (tr5_seen + 40e-9)
+        break
+      end
+    end
+    let t_next = t_end + 0.1e-6
+    set t_next = "$&t_next"
+    delete all
+    if t_next lt t_stop
+      stop when time > $t_next
+    else
+      set t_next = "$&t_stop"
+    end
+    resume
+  end
+  delete all
   * period
   * The first period is left out: d starts from the operating point, not from a reset.
   let tr2 = -1

@@ -16,9 +16,46 @@ save v(clk) v(xdut.r_n) v(xdut.s_n) v(xdut.xlatch.q)
 foreach vs 1.62 1.98
   alter vsup dc=$vs
   alter vaux dc=$vs
-  tran 0.1n 1.6u 0 0.5n
   let vm = $vs/2
   set vm = "$&vm"
+  * in segments: pauses at 0.6 us and every 0.1 us after, ends 40 ns past the fourth rising clk edge
+  * (the last figure is in the clk low time before it), or at 1.6 us
+  let t_stop = 1.6e-6
+  let t_next = 0.6e-6
+  set t_next = "$&t_next"
+  delete all
+  stop when time > $t_next
+  tran 0.1n 1.6u 0 0.5n
+  let seg = 0
+  while seg lt 20
+    let seg = seg + 1
+    let t_end = time[length(time)-1]
+    if (t_end ge 0.999*t_stop) or (t_end lt 0.999*$t_next)
+      break
+    end
+    * rising edges so far, counted on the vector so that no measure fails
+    let clk_up = v(clk) gt $vm
+    let last = length(clk_up) - 1
+    let clk_before = clk_up[0,last-1]
+    let clk_after = clk_up[1,last]
+    let rises = mean((clk_after - clk_before) gt 0)*length(clk_after)
+    if rises gt 3.5
+      meas tran tr4_seen when v(clk)=$vm rise=4
+      if t_end ge (tr4_seen + 40e-9)
+        break
+      end
+    end
+    let t_next = t_end + 0.1e-6
+    set t_next = "$&t_next"
+    delete all
+    if t_next lt t_stop
+      stop when time > $t_next
+    else
+      set t_next = "$&t_stop"
+    end
+    resume
+  end
+  delete all
   meas tran tr1 when v(clk)=$vm rise=1
   meas tran tr4 when v(clk)=$vm rise=4
   let freq = 3e-6/(tr4 - tr1)

@@ -77,27 +77,31 @@ the whole spread 100 (f_max - f_min) / f_27 over the three temperatures, whichev
 
 ## startup
 
-Nine cases, one transient each, in one deck:
+Ten cases, one transient each, in one deck:
 
 - ramp0, rampmid, ramphi and rampvdd start the ramp at 0, 0.6 V, 1.2 V (above vh) and {vdd}, each with
   the latch reset (q = 0, switch off, clk high) and set (q = {vdd}, switch on, clk low). Only the ramp
   and q are set by .ic, and every other node comes from the operating point.
-- supply ramps vsup, vaux and the ibias current linearly from 0 to {vdd} (and 2 uA) in 2 us, with vref
-  at 0.6 V. Nothing is forced. A plain .op at zero supply, which ignores .ic, gives the free operating
+- supply and supply_late_reset ramp vsup, vaux and the ibias current linearly from 0 to {vdd} (and 2 uA)
+  in 2 us, with vref at 0.6 V and rst_n low until 50 ns (supply) or 1 us (supply_late_reset) after the
+  ramp's end. Nothing is forced. A plain .op at zero supply, which ignores .ic, gives the free operating
   point, and the .ic parameters are set to its own ramp and q, so the .ic line forces nothing.
 
-A good start is three consecutive rising clk edges after the case's start t0 (0, or the time v(vdd)
-first reaches 99% of {vdd}), whose two periods each lie between 1/5.6 MHz and 1/2.8 MHz, and in each
-of those two cycles the ramp falls below the macro's own vlt and rises above its own vh, all within
-3 us of t0. Two edges are not a start, because a ramp at vdd fires cmp_hi once, the switch shorts C
-and clk rises. A case also fails when its initial state is not the one it names (ramp and q within
-5 mV of their .ic at t = 0, clk high or low as the latch state says), or when its transient stops
-early.
+A good start is three consecutive rising clk edges after the case's start t0 (0, or the later of the
+time v(vdd) first reaches 99% of {vdd} and the reset's release), whose two periods each lie between
+1/5.6 MHz and 1/2.8 MHz, and in each of those two cycles the ramp falls below the macro's own vlt and
+rises above its own vh, all within 3 us of t0. Two edges are not a start, because a ramp at vdd fires
+cmp_hi once, the switch shorts C and clk rises. The transient runs in segments: it pauses 0.5 us after
+the case's release (0 for the forced cases, the reset's release for the supply cases) and every 0.1 us
+after that, checks for a start on what it has run, and goes on only while there is none, so a case that
+starts ends within 0.1 us of its third edge and a stuck one runs to its 3 us time-out. A case also fails
+when its initial state is not the one it names (ramp and q within 5 mV of their .ic at t = 0, clk high
+or low as the latch state says), or when its transient stops early.
 
 | figure | meaning |
 |---|---|
-| stuck_starts | the cases of 9 that failed, a case that the loop did not reach counting as failed |
-| cases_run | 9 |
+| stuck_starts | the cases of 10 that failed, a case that the loop did not reach counting as failed |
+| cases_run | 10 |
 | ok_CASE | 1 or 0 |
 | start_ns_CASE | t0 to the third edge (the end of the second full cycle), 3000 where stuck |
 | ramp0_v_CASE, q0_v_CASE, clk0_v_CASE | the state at t = 0 |
@@ -245,9 +249,9 @@ on the current into Csense.
 
 ## ripple
 
-20 mV of sine on the macro's supply (vsup) at 1, 3.9 and 16 MHz, one run each; ten whole periods from
-the second rising clk edge. ripple_spread_pct is the largest (max - min) / mean of those periods over
-the three runs. trtol 1 with a 0.5 ns step limit (design note 18).
+20 mV of sine on the macro's supply (vsup) at fripple, which the row ripple_spread sweeps over 1, 3.9
+and 16 MHz, one run each; ten whole periods from the second rising clk edge. ripple_spread_pct is
+(max - min) / mean of those periods. trtol 1 with a 0.5 ns step limit (design note 18).
 
 ## logic
 

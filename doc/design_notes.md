@@ -310,3 +310,21 @@ BENCH --corner C` unless a note says otherwise.
 - The last CI run (fresh clone of 8a21b32, every configuration at once) took 80 min 5 s, and
   startup's four runs, ten cases each, passed signoff's 30-minute time-out; startup now declares 60
   minutes in its [[bench]]. CI's time stays over its budget (pending ci_wall_time).
+
+## 25. CI ran past its two hours: every transient ran to a fixed end
+- Seen: `.ci/run` on db74ac1 (fresh clone, empty HOME, every configuration at once) took 153 min
+  19 s; startup's four runs had not finished after 60 minutes, and the whole macro's spec step took
+  8944 s. The same code's landing had passed in 3849 s: the run is near its limit whatever the
+  machine's speed.
+- Cause: each transient ran to a fixed end whatever its figures needed. startup ran each of its ten
+  cases to the 3 us time-out (35 us of the macro a corner) where the cases start in 0.5 to 1.1 us;
+  osc, supply and slope ran 1.6 to 1.8 us where their last figure is in by about 0.8 to 1.0 us at
+  tt; ripple ran three frequencies of 4.2 us in one run where the twelfth edge comes by 2.9 us.
+- Fix: those benches run in segments (`stop when time >`, then `resume` while the figures are not
+  in) and end at the first pause past the last edge that a figure needs; startup ends a case at its
+  third good edge, and a stuck case still runs to its time-out. ripple takes one frequency a run,
+  swept by its row. `signoff sim` at tt, schematic, with other runs on the machine: startup 17.4 CPU
+  min against 36 min for the first eight cases alone before, every start time within 0.04 ns of
+  before; osc 0.74 to 0.79 us of the run, 4.0634 MHz; ripple 2.87 us of 4.2 us a run, and the spread
+  0.1798% against 0.1714% at 3.9 MHz, -40 C; supply_change 0.1502% against 0.1529%, islope_nonlin
+  0.258% against 0.255% (the pauses' breakpoints move the time steps).
