@@ -59,18 +59,19 @@ their schematics until they are drawn.
 
 ## Results
 
-doc/datasheet.md has the full figures, the model and the plots. While the second release's blocks are
-on their schematics, every row of signoff/declivity.toml runs on the schematic: declivity_schematic,
-the transistor netlists of osc/ with estimated wire loads, dcl_sync as the kit's standard cells at
-transistor level (no row runs on an extraction of the macro; ota_loop and jitter take the extractions
-of the blocks still drawn: dcl_bias, dcl_cmp_hi, dcl_cmp_lo). The figures below are from this issue's
-whole run of `signoff run signoff/declivity.toml` (commit bfdfa87 with the headroom deck before its
-code-32 hold, 2026-12-25). The last CI run, `.ci/run` in a fresh clone of commit 8a21b32 with
-../shared beside it and an empty HOME, took 80 min 5 s and is not green: every drawn cell's
-configuration ended in SIGNOFF PASS (dcl_bias, dcl_cmp_hi, dcl_cmp_lo) or SIGNOFF OPEN (dcl_core,
-dcl_latch, dcl_ota, declivity_top: their first-release layouts, pending), but the whole macro's ended
-in SIGNOFF FAIL: 52 of its 53 rows passed, and startup's four runs hit signoff's 30-minute time-out
-with every configuration running at once. startup now declares 60 minutes; CI has not run since. "Worst" is over tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
+doc/datasheet.md has the full figures, the model and the plots. While the second release's blocks are on
+their schematics, every row of signoff/declivity.toml runs on the schematic: declivity_schematic, the
+transistor netlists of osc/ with estimated wire loads, dcl_sync as the kit's standard cells at
+transistor level (no row runs on an extraction of the macro; ota_loop and jitter take the extractions of
+the blocks still drawn: dcl_bias, dcl_cmp_hi, dcl_cmp_lo). The figures below are from the whole run of
+`signoff run signoff/declivity.toml` on commit bfdfa87 (with the headroom deck before its code-32 hold,
+2026-12-25). The last CI run, `.ci/run` in a fresh clone of commit a3b5731 with ../shared beside it and
+an empty HOME (2026-12-26, 8 cores), took 97 min 15 s and exited 0: dcl_bias, dcl_cmp_hi and dcl_cmp_lo
+ended in SIGNOFF PASS; dcl_core, dcl_latch, dcl_ota and declivity_top in SIGNOFF OPEN on their
+first-release layouts (pending); the whole macro's in SIGNOFF OPEN, all 53 of its rows passed and one
+planted fault open (latch_clk_from_qb, pending). Its figures agree with the table below within one in
+the last digit shown. CI's time is over its 30-minute aim (pending ci_wall_time, design note 25).
+"Worst" is over tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
 
 | row | limit | worst (where) | view |
 |---|---|---|---|

@@ -317,14 +317,18 @@ BENCH --corner C` unless a note says otherwise.
   8944 s. The same code's landing had passed in 3849 s: the run is near its limit whatever the
   machine's speed.
 - Cause: each transient ran to a fixed end whatever its figures needed. startup ran each of its ten
-  cases to the 3 us time-out (35 us of the macro a corner) where the cases start in 0.5 to 1.1 us;
+  cases to the 3 us time-out (35 us of the macro a corner) where the cases start in 0.5 to 1.3 us;
   osc, supply and slope ran 1.6 to 1.8 us where their last figure is in by about 0.8 to 1.0 us at
   tt; ripple ran three frequencies of 4.2 us in one run where the twelfth edge comes by 2.9 us.
-- Fix: those benches run in segments (`stop when time >`, then `resume` while the figures are not
-  in) and end at the first pause past the last edge that a figure needs; startup ends a case at its
-  third good edge, and a stuck case still runs to its time-out. ripple takes one frequency a run,
-  swept by its row. `signoff sim` at tt, schematic, with other runs on the machine: startup 17.4 CPU
-  min against 36 min for the first eight cases alone before, every start time within 0.04 ns of
-  before; osc 0.74 to 0.79 us of the run, 4.0634 MHz; ripple 2.87 us of 4.2 us a run, and the spread
-  0.1798% against 0.1714% at 3.9 MHz, -40 C; supply_change 0.1502% against 0.1529%, islope_nonlin
-  0.258% against 0.255% (the pauses' breakpoints move the time steps).
+- Fix: those benches run in segments (`stop when time >`, then `resume` while the figures are not in)
+  and end at the first pause past the last edge that a figure needs; startup ends a case at its third
+  good edge, and a stuck case still runs to its time-out. ripple takes one frequency a run, swept by its
+  row. `signoff sim` at tt, schematic, with other runs on the machine: startup 17.4 CPU min against 47.3
+  before, every start time within 0.04 ns of before; osc ends near 0.8 us, not 1.6 us, at 4.0634 MHz;
+  ripple 2.87 us of 4.2 us a run, and the spread 0.1798% against 0.1714% at 3.9 MHz, -40 C;
+  supply_change 0.1502% against 0.1529%, islope_nonlin 0.258% against 0.255% (the pauses' breakpoints
+  move the time steps).
+- `.ci/run` on a3b5731 (fresh clone, empty HOME, 8 cores) then took 97 min 15 s and exited 0, with
+  every row of the whole macro met (53 of 53) and startup's runs at 19 to 22 min each; the macro's
+  runs took 741 min in all (sync 179, ripple 164, startup 80, headroom 59, osc_schematic 51), so CI
+  stays over its 30-minute aim (pending ci_wall_time).
