@@ -65,13 +65,14 @@ transistor netlists of osc/ with estimated wire loads, dcl_sync as the kit's sta
 transistor level (no row runs on an extraction of the macro; ota_loop and jitter take the extractions of
 the blocks still drawn: dcl_bias, dcl_cmp_hi, dcl_cmp_lo). The figures below are from the whole run of
 `signoff run signoff/declivity.toml` on commit bfdfa87 (with the headroom deck before its code-32 hold,
-2026-12-25). The last CI run, `.ci/run` in a fresh clone of commit a3b5731 with ../shared beside it and
-an empty HOME (2026-12-26, 8 cores), took 97 min 15 s and exited 0: dcl_bias, dcl_cmp_hi and dcl_cmp_lo
-ended in SIGNOFF PASS; dcl_core, dcl_latch, dcl_ota and declivity_top in SIGNOFF OPEN on their
-first-release layouts (pending); the whole macro's in SIGNOFF OPEN, all 53 of its rows passed and one
-planted fault open (latch_clk_from_qb, pending). Its figures agree with the table below within one in
-the last digit shown. CI's time is over its 30-minute aim (pending ci_wall_time, design note 25).
-"Worst" is over tt, ss, ff and ss_lowrc, at -40 and 125 C where a row asks.
+2026-12-25). The last CI run, `.ci/run` in a fresh clone of commit 498df70 with ../shared beside it and
+an empty HOME (2026-12-26, 8 cores), took 81 min 24 s and exited 0 (the same benches on a3b5731: 97 min
+15 s): dcl_bias, dcl_cmp_hi and dcl_cmp_lo ended in SIGNOFF PASS; dcl_core, dcl_latch, dcl_ota and
+declivity_top in SIGNOFF OPEN on their first-release layouts (pending); the whole macro's in SIGNOFF
+OPEN, all 53 of its rows passed and one planted fault open (latch_clk_from_qb, pending). Its figures
+agree with the table below within one in the last digit shown. CI's time is over its 30-minute aim
+(pending ci_wall_time, design note 25). "Worst" is over tt, ss, ff and ss_lowrc, at -40 and 125 C where
+a row asks.
 
 | row | limit | worst (where) | view |
 |---|---|---|---|

@@ -331,4 +331,5 @@ BENCH --corner C` unless a note says otherwise.
 - `.ci/run` on a3b5731 (fresh clone, empty HOME, 8 cores) then took 97 min 15 s and exited 0, with
   every row of the whole macro met (53 of 53) and startup's runs at 19 to 22 min each; the macro's
   runs took 741 min in all (sync 179, ripple 164, startup 80, headroom 59, osc_schematic 51), so CI
-  stays over its 30-minute aim (pending ci_wall_time).
+  stays over its 30-minute aim (pending ci_wall_time). The same benches on 498df70 took 81 min 24 s,
+  53 of 53 rows met again.
