@@ -30,12 +30,12 @@ signoff drops the deck's copy of it and puts in its extraction. The top there is
 with its wire loads, so the leaf's own wiring on the top's nets counts twice (for the core about 4.5%
 of the period: 3.764 against 3.942 MHz at tt, design note 9).
 
-The run starts from the operating point with only the ramp (at vl) and the latch's q (reset, switch
-off, clk high) set by .ic. Cycle 1 settles, and cycles 2 to 4, between rising clk edges 1 and 4 at
-vdd/2, are measured in benches/osc_measure.inc. Each figure is the worst of the three cycles unless
-the table says otherwise. The run is 1.6 us; when it holds fewer than four rising clk edges (a macro
-under about 2.6 MHz), it runs again for 4.4 us, so a slow macro prints its frequency and misses its
-row instead of voiding the run.
+The run starts from the operating point with only the ramp (at vl) and the latch's q (reset, switch off,
+clk high) set by .ic. Cycle 1 settles, and cycles 2 to 4, between rising clk edges 1 and 4 at vdd/2, are
+measured in benches/osc_measure.inc. Each figure is the worst of the three cycles unless the table says
+otherwise. The run goes in segments: it pauses at 0.6 us and every 0.1 us after, and ends at the first
+pause 40 ns past the fourth rising clk edge, or at 4.4 us (down to about 1 MHz), so a slow macro prints
+its frequency and misses its row instead of voiding the run.
 
 | figure | measured as |
 |---|---|
@@ -55,7 +55,8 @@ The deck copies vl to vl_probe with a B source, so that the measurement reads no
 
 The deck runs the macro twice, with the whole supply (vsup and vaux) at 1.62 V and then at 1.98 V. The
 corner's own {vdd} is only printed, as vdd_corner_v. Each run starts as osc does and measures three
-periods after the first, with edges at half the run's supply.
+periods after the first, with edges at half the run's supply. Each run goes in segments as osc's
+does and ends 40 ns past the fourth rising clk edge, or at 1.6 us.
 
 | figure | measured as |
 |---|---|
@@ -240,12 +241,13 @@ sixth after it, against the free-running period).
 ## slope
 
 The free-running macro, islope into the fixture's 10 kohm with 1 pF, then into 1.0 V through 2 ohm;
-three whole periods after the first. Figures: islope_peak_ua (the largest of the three peaks; the
-smallest is printed beside it), islope_nonlin_pct (the largest deviation from the line through the
-10% and 90% points of the ramp, against the ramp's voltage, over the peak), islope_reset_ua (15 ns
-after clk falls; islope_reset_line_ua is what the ideal line gives there, as the next ramp has begun),
-load_shift_pct (the frequency between the two loads). Gear integration: the trapezoidal rule rings
-on the current into Csense.
+three whole periods after the first, each run ending 40 ns past the fifth rising clk edge (segments as
+in osc), or at 1.8 us. Figures: islope_peak_ua (the largest of the three peaks; the smallest is printed
+beside it), islope_nonlin_pct (the largest deviation from the line through the 10% and 90% points of the
+ramp, against the ramp's voltage, over the peak), islope_reset_ua (15 ns after clk falls;
+islope_reset_line_ua is what the ideal line gives there, as the next ramp has begun), load_shift_pct
+(the frequency between the two loads). Gear integration: the trapezoidal rule rings on the current into
+Csense.
 
 ## ripple
 
